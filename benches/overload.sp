@@ -1,0 +1,89 @@
+Overload recovery after a 3000-cell event
+.include spice/readout.spice
+.include benches/sipm.spice
+
+* power the channel
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vrefsrc 0 {vref}
+rref vrefsrc vref 1k
+cref vref 0 10p
+
+* set threshold code 8
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 {vdd}
+vcode4 code4 0 0
+vcode5 code5 0 0
+rcode0 code0 thr0 1k
+rcode1 code1 thr1 1k
+rcode2 code2 thr2 1k
+rcode3 code3 thr3 1k
+rcode4 code4 thr4 1k
+rcode5 code5 thr5 1k
+
+* fire one 3000-cell event and three single cells after it
+.param event=1 single=1
+vbias sipm_supply 0 {vref + 24 + 0.88}
+rbias sipm_supply cathode 1k
+cbias cathode 0 100n
+xevent in cathode sipm nf=3000 n=3594 t0=20n amp={event}
+xcell1 in cathode sipm nf=1 n=2 t0=220n amp={single}
+xcell2 in cathode sipm nf=1 n=2 t0=520n amp={single}
+xcell3 in cathode sipm nf=1 n=2 t0=1020n amp={single}
+
+xdut vdd vss in vref thr0 thr1 thr2 thr3 thr4 thr5 out readout
+
+* use gear, because the 50 ps avalanche edge stalls trapezoidal steps
+.option method=gear reltol=1e-4
+.control
+save v(in) i(v.xdut.xchannel.vprobe)
+
+* run the event with the cells, the event alone, the cells alone
+tran 0.5n 1.1u
+linearize v(in) i(v.xdut.xchannel.vprobe)
+meas tran vin_peak max v(in)
+set vin_peak_v = "$&vin_peak"
+alterparam single = 0
+reset
+tran 0.5n 1.1u
+linearize i(v.xdut.xchannel.vprobe)
+alterparam event = 0
+alterparam single = 1
+reset
+tran 0.5n 1.1u
+linearize i(v.xdut.xchannel.vprobe)
+
+* compare each cell with and without the event, in the current the comparator takes
+let both = tran2.i(v.xdut.xchannel.vprobe)
+let alone = tran4.i(v.xdut.xchannel.vprobe)
+let response = abs(both - alone)
+let reference = abs(i(v.xdut.xchannel.vprobe) - i(v.xdut.xchannel.vprobe)[0])
+meas tran seen1 max response from=220n to=250n
+meas tran ref1 max reference from=220n to=250n
+meas tran seen2 max response from=520n to=550n
+meas tran ref2 max reference from=520n to=550n
+meas tran seen3 max response from=1020n to=1050n
+meas tran ref3 max reference from=1020n to=1050n
+let ratio1 = seen1 / ref1
+let ratio2 = seen2 / ref2
+let ratio3 = seen3 / ref3
+* take the first cell seen at half to twice its size alone, 2 if none is
+let recovered_us = 2
+if ratio3 > 0.5 and ratio3 < 2
+  let recovered_us = 1
+end
+if ratio2 > 0.5 and ratio2 < 2
+  let recovered_us = 0.5
+end
+if ratio1 > 0.5 and ratio1 < 2
+  let recovered_us = 0.2
+end
+echo "vin_peak_v = $vin_peak_v"
+echo "cell_0u2_ratio = $&ratio1"
+echo "cell_0u5_ratio = $&ratio2"
+echo "cell_1u0_ratio = $&ratio3"
+echo "recovered_us = $&recovered_us"
+.endc
+.end

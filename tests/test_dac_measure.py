@@ -1,0 +1,75 @@
+"""Step and linearity of the dac bench against resistor DACs with known currents."""
+import numpy as np
+import pytest
+
+from decks import measurement, run
+
+LSB = 2.9e-6
+VDD = 1.2
+
+
+def resistor_dac(weights, pulse=5e-6):
+    """Bits through resistors into a 0 V probe inside xdut.xchannel, plus a signal dip."""
+    resistors = "\n".join(f"r{k} t{k} node {VDD / (weight * LSB):.6e}" for k, weight in enumerate(weights))
+    pins = " ".join(f"t{k}" for k in range(6))
+    sources = "\n".join(f"vthr{k} thr{k} 0 {VDD if (40 >> k) & 1 else 0}" for k in range(6))
+    return f"""
+.subckt channel {pins}
+{resistors}
+vprobe node 0 0
+isignal node 0 pwl(0 0 110n 0 115n {pulse} 160n 0)
+.ends
+.subckt readout {pins}
+xchannel {pins} channel
+.ends
+{sources}
+xdut {" ".join(f"thr{k}" for k in range(6))} readout
+vvdd vdd 0 {VDD}
+vout out 0 0
+"""
+
+
+def figures_for(weights):
+    figures, log = run(resistor_dac(weights), measurement("dac.sp"))
+    assert "dnl_lsb" in figures, log
+    print(weights, figures)
+    return figures
+
+
+def expected_dnl(weights):
+    currents = np.array([sum(w for k, w in enumerate(weights) if (code >> k) & 1) for code in range(64)])
+    lsb = (currents[63] - currents[0]) / 63
+    return np.max(np.abs(np.diff(currents) / lsb - 1))
+
+
+def test_ideal_dac():
+    figures = figures_for([1, 2, 4, 8, 16, 32])
+    assert figures["lsb_ua"] == pytest.approx(2.9, rel=1e-3)
+    assert figures["full_scale_ua"] == pytest.approx(63 * 2.9, rel=1e-3)
+    assert figures["peak_ua"] == pytest.approx(5.0, rel=0.02)
+    assert figures["step_pe"] == pytest.approx(2.9 / 5.0, rel=0.02)
+    assert figures["dnl_lsb"] < 1e-3
+    assert figures["inl_lsb"] < 1e-3
+
+
+def test_heavy_msb():
+    weights = [1, 2, 4, 8, 16, 33]
+    figures = figures_for(weights)
+    assert figures["dnl_lsb"] == pytest.approx(expected_dnl(weights), rel=1e-3)
+    assert figures["dnl_lsb"] > 0.9
+
+
+def test_light_lsb():
+    weights = [0.5, 2, 4, 8, 16, 32]
+    assert figures_for(weights)["dnl_lsb"] == pytest.approx(expected_dnl(weights), rel=1e-3)
+
+
+def test_swapped_bits():
+    weights = [32, 2, 4, 8, 16, 1]
+    assert figures_for(weights)["dnl_lsb"] > 10
+
+
+def test_missing_probe_gives_no_figure():
+    circuit = resistor_dac([1, 2, 4, 8, 16, 32]).replace("vprobe node 0 0", "rprobe node 0 1")
+    figures, _ = run(circuit, measurement("dac.sp"))
+    assert "dnl_lsb" not in figures
