@@ -2,10 +2,11 @@
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=40
+.param code=14
 .option method=gear reltol=1e-4
 
-* Code 40 keeps the comparator quiet through the single-cell pulse.
+* Code 14 (1.5 p.e.) keeps the comparator quiet through the single-cell
+* pulse with its input near the working point, as in the pulse bench.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=100n
 

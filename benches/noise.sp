@@ -2,7 +2,7 @@
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=12
+.param code=14
 
 * The figure is an estimate from .noise at the operating point, integrated
 * from 1 kHz to 1 GHz. hsense turns the comparator input current into a

@@ -40,7 +40,7 @@ iavalanche cathode cell pwl(0 0
 save v(out) v(vdd)
 tran 0.2n 6.5u 0 1n
 
-* output edges in the 150 ns after each event, and elsewhere in each code's span
+* per event: missed (no edge) and extra edges; elsewhere: false fires
 let high = v(out) gt (0.5 * v(vdd))
 let n = length(high)
 let rising = (high[1,n-1] - high[0,n-2]) gt 0
@@ -52,17 +52,22 @@ compose codes values 9 10 12
 let k = 0
 while k < 3
   let windows = 0 * t
+  let missed = 0 * length(rising)
+  let extra = 0 * length(rising)
   let e = 0
   while e < 5
-    let windows = windows + (t ge (first[k] + e * 0.3u)) * (t lt (first[k] + e * 0.3u + 150n))
+    let window = (t ge (first[k] + e * 0.3u)) * (t lt (first[k] + e * 0.3u + 150n))
+    let edges = floor(mean(rising * window) * length(rising) + 0.5)
+    let missed = missed + (edges eq 0)
+    let extra = extra + (edges gt 1) * (edges - 1)
+    let windows = windows + window
     let e = e + 1
   end
   let span = (t ge span_start[k]) * (t lt span_end[k])
-  let in_events = floor(mean(rising * windows) * length(rising) + 0.5)
   let elsewhere = floor(mean(rising * span * (1 - windows)) * length(rising) + 0.5)
-  let per_event = in_events / 5
   let code = codes[k]
-  echo "pulses_per_event_c$&code = $&per_event"
+  echo "missed_c$&code = $&missed"
+  echo "extra_pulses_c$&code = $&extra"
   echo "false_fires_c$&code = $&elsewhere"
   let k = k + 1
 end

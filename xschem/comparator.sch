@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=in}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l12 lab=vss}
 T {trip point 0.5 to 0.62 V} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RF w=0.5u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RF w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l13 lab=in}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l14 lab=sense}
 T {47 kOhm, input 2.3 kOhm at balance} 560 -310 0 0 0.2 0.2 {}

@@ -11,62 +11,62 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=iref}
 T {Input unit (diode side)} 0 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MA0 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MA0 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l6 lab=s0}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l9 lab=vdd}
 T {40 um2 unit for 0.45% sigma, Vsg 0.48 V at 100 uA} 60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MC0 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MC0 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l10 lab=in}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l11 lab=vcas}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l12 lab=s0}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l13 lab=vdd}
-T {wide cascode, Vdsat 0.10 to 0.15 V} 60 -210 0 0 0.2 0.2 {}
+T {cascode, Vdsat 0.12 to 0.17 V, narrow for the node capacitance} 60 -210 0 0 0.2 0.2 {}
 T {Output units, four copies of the input unit} 800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MA1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MA1 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l14 lab=s1}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l15 lab=in}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l17 lab=vdd}
 T {copy of MA0} 860 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MC1 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MC1 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l18 lab=out}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l19 lab=vcas}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l20 lab=s1}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l21 lab=vdd}
 T {copy of MC0} 860 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MA2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MA2 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l22 lab=s2}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l23 lab=in}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l25 lab=vdd}
 T {copy of MA0} 1360 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MC2 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MC2 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l26 lab=out}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l27 lab=vcas}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l28 lab=s2}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l29 lab=vdd}
 T {copy of MC0} 1360 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MA3 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MA3 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l30 lab=s3}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l33 lab=vdd}
 T {copy of MA0} 1860 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MC3 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MC3 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -170 0 1 {name=l34 lab=out}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l35 lab=vcas}
 C {devices/lab_pin.sym} 1820 -230 0 1 {name=l36 lab=s3}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l37 lab=vdd}
 T {copy of MC0} 1860 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MA4 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MA4 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -370 0 1 {name=l38 lab=s4}
 C {devices/lab_pin.sym} 2280 -400 0 0 {name=l39 lab=in}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l41 lab=vdd}
 T {copy of MA0} 2360 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MC4 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MC4 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -170 0 1 {name=l42 lab=out}
 C {devices/lab_pin.sym} 2280 -200 0 0 {name=l43 lab=vcas}
 C {devices/lab_pin.sym} 2320 -230 0 1 {name=l44 lab=s4}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 980 200 0 0 {name=l55 lab=vcas}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l57 lab=vdd}
 T {narrow, sets main Vsd 0.17 to 0.24 V} 1060 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MR2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MR2 l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l58 lab=vcas}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l59 lab=vcas}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l60 lab=replica}

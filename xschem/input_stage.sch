@@ -17,42 +17,42 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=p9 lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p10 lab=in}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p11 lab=vss}
 T {gm 2.2 mS at 100 uA, low Vgs} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MR0 l=1u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MR0 l=1.4u w=6.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=p12 lab=iref}
 C {devices/lab_pin.sym} 380 0 0 0 {name=p13 lab=iref}
 C {devices/lab_pin.sym} 420 30 0 1 {name=p14 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=p15 lab=vss}
 T {one finger of the sink unit, 10 uA} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MS0 l=1u w=48u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MS0 l=1.4u w=68u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=p16 lab=in}
 C {devices/lab_pin.sym} 780 0 0 0 {name=p17 lab=iref}
 C {devices/lab_pin.sym} 820 30 0 1 {name=p18 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=p19 lab=vss}
-T {48 um2 unit for offset, Vdsat under 0.2 V} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MS1 l=1u w=48u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {95 um2 unit for offset, Vdsat under 0.2 V} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MS1 l=1.4u w=68u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=p20 lab=sink}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=p21 lab=iref}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=p22 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=p23 lab=vss}
-T {48 um2 unit matched to input sink} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2 l=1u w=48u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {95 um2 unit matched to input sink} 1260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2 l=1.4u w=68u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=p24 lab=sink}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=p25 lab=iref}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=p26 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=p27 lab=vss}
-T {48 um2 unit matched to input sink} 1660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS3 l=1u w=48u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {95 um2 unit matched to input sink} 1660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS3 l=1.4u w=68u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=p28 lab=sink}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=p29 lab=iref}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=p30 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=p31 lab=vss}
-T {48 um2 unit matched to input sink} 2060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS4 l=1u w=48u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {95 um2 unit matched to input sink} 2060 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS4 l=1.4u w=68u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=p32 lab=sink}
 C {devices/lab_pin.sym} -20 300 0 0 {name=p33 lab=iref}
 C {devices/lab_pin.sym} 20 330 0 1 {name=p34 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=p35 lab=vss}
-T {48 um2 unit matched to input sink} 60 340 0 0 0.2 0.2 {}
+T {95 um2 unit matched to input sink} 60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MC0 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=p36 lab=base}
 C {devices/lab_pin.sym} 380 300 0 0 {name=p37 lab=cascode}
@@ -65,18 +65,18 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=p53 lab=bias_p}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=p54 lab=amp_tail}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=p55 lab=vdd}
 T {10 uA tail} 2060 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MA1 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MA1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=p56 lab=amp_tail}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p57 lab=sink_sense}
 C {devices/lab_pin.sym} 20 630 0 1 {name=p58 lab=amp_mirror}
 C {devices/lab_pin.sym} 20 600 0 1 {name=p59 lab=amp_tail}
-T {senses the baseline sink drain, 1.6 um2 for 2 mV offset} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MA2 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {senses the baseline sink drain, 6.4 um2 for 1 mV offset} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MA2 l=0.4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=p60 lab=amp_tail}
 C {devices/lab_pin.sym} 380 600 0 0 {name=p61 lab=in}
 C {devices/lab_pin.sym} 420 630 0 1 {name=p62 lab=stage}
 C {devices/lab_pin.sym} 420 600 0 1 {name=p63 lab=amp_tail}
-T {input reference, 1.6 um2} 460 640 0 0 0.2 0.2 {}
+T {input reference, 6.4 um2} 460 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MA3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=p64 lab=amp_mirror}
 C {devices/lab_pin.sym} 780 600 0 0 {name=p65 lab=amp_mirror}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=p69 lab=amp_mirror}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=p70 lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=p71 lab=vss}
 T {long L for low systematic offset} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MR3 l=1u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MR3 l=1.4u w=6.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=p72 lab=bias_p}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=p73 lab=iref}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=p74 lab=vss}

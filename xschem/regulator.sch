@@ -118,14 +118,14 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=p76 lab=vbpc}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=p77 lab=gate}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=p78 lab=vdd}
 T {cascode, wide for low Vdsat} 2060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RZ w=2u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RZ w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=p79 lab=gate}
 C {devices/lab_pin.sym} 0 930 0 1 {name=p80 lab=lead}
-T {about 1.5 kOhm, lead zero near 55 MHz} 60 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {about 2.1 kOhm, lead zero near 55 MHz} 60 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 870 0 1 {name=p81 lab=lead}
 C {devices/lab_pin.sym} 400 930 0 1 {name=p82 lab=vss}
-T {1.9 pF sets GBW with pair gm} 460 940 0 0 0.2 0.2 {}
+T {1.35 pF sets GBW with pair gm, for the rise at ss_cold} 460 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CO model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 870 0 1 {name=p83 lab=gate}
 C {devices/lab_pin.sym} 800 930 0 1 {name=p84 lab=vss}

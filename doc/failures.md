@@ -2,6 +2,17 @@
 
 Each entry is a failure met while the channel was designed, with its cause and the fix that was made.
 
+## Whole channel
+
+**Threshold 0.3 p.e. high at tt.** The first channel failed three of its nine decisions at tt. The baseline sink's drain sat 5 mV below the input, and at 0.3 V the sink units run so close to saturation that this is 0.5% of their current, 2.6 uA at the comparator. A replica bias cannot hold 1 mV across corners here. The baseline cascode gate is now driven by a two-stage amplifier that holds the sink drain at the input voltage, and its loop is opened through a small sense resistor in the loop bench. A single-stage amplifier was tried first and left 7.5 mV, because its gain is only about 10 with short input devices.
+
+**DAC step of 0.30 p.e.** The first DAC used the planned 2.9 uA LSB, but the single-cell peak at the comparator input is 9.57 uA at tt, not 11.7 uA. The reference resistor was lengthened from 79 to 96.2 um, which gives 2.39 uA.
+
+**Rise of 12.3 ns at ss_cold.** The single-cell rise missed the 10 ns row at ss_cold. An AC breakdown at ss_cold showed the front-end share at 26.5 MHz, the mirror at 54 MHz and the comparator node at 46 MHz. Three attempts were made, and the third met the row:
+1. Mirror units cut from 40 to 30 um2 and the comparator's shunt resistor from 47 to 31 kOhm: 11.2 ns.
+2. Mirror cascodes narrowed from 160 to 100 um: 10.9 ns.
+3. Regulator lead capacitor cut from 1.9 to 1.35 pF with Rz raised to 2.1 kOhm, which lifts the front-end share to 34 MHz: 9.4 ns at ss_cold and 8.8 ns at ss_hot. The margin without a detector fell to 42 degrees at ff_cold, and a larger output capacitor (0.34 pF) did not bring it back but cost 0.4 ns of rise, so it was not kept.
+
 ## Threshold DAC
 
 **Swapped PMOS drain and source.** The first DAC netlist had drain and source of every PMOS exchanged, because the schematic placed PMOS pins in source-first order. Reading the netlist device by device found it, and the pins were corrected.
@@ -23,6 +34,12 @@ Each entry is a failure met while the channel was designed, with its cause and t
 **No node pole from a plain Traff comparator.** The classic comparator has a dead zone at zero current, so its input resistance there is very high and the 60 MHz pole at the node never forms. A 47 kOhm rppd (RF) from the input to the first inverter's output sets about 2.3 kOhm at balance and puts the decision exactly at zero current. A series resistor was rejected because the 93 uA at code 40 would lift the node above 0.78 V.
 
 ## Benches
+
+**Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
+
+**`reset` undid `alter`.** After `alter vinject acmag = 0` and a `reset`, both injections were active again, and the cascode loop read a gain of -2.2. Each injection's magnitude is now a parameter that `alterparam` sets before the `reset`.
+
+**A bound that the bench could not meet by design.** The first retrigger row asked for one pulse per event at code 12, where the threshold equals the single-cell peak and about half the events fire by design. The bench now counts missed events and extra pulses apart, and code 12 is held only to no extra pulses.
 
 **Redirection in control lines.** `let fired = out_max > 0.5` wrote a file named `0.5`, because ngspice reads `>` as redirection. Comparisons in control lines use `gt` and `lt`.
 
