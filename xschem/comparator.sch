@@ -91,10 +91,10 @@ C {devices/lab_pin.sym} 3120 -200 0 1 {name=l54 lab=vss}
 T {output buffer} 3160 -210 0 0 0.2 0.2 {}
 T {Hysteresis, on while out is high} 0 40 0 0 0.2 0.2 {}
 T {RH pulls current out of in only after the output has switched, so it lowers the release point and leaves the trip point alone.} 0 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RH w=0.5u l=480u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RH w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l55 lab=in}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l56 lab=hold}
-T {250 kOhm, 2 uA at the trip voltage} 60 190 0 0 0.2 0.2 {}
+T {156 kOhm, 3.5 uA at the trip voltage against retriggering} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l57 lab=hold}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l58 lab=high}

@@ -50,10 +50,10 @@ Run the tests of the bench measurements:
 | input_stage | common-gate NMOS, 100 uA input sink, 400 uA baseline sink with a regulated cascode, overflow path | vdd vss in gate drain base iref |
 | gain_mirror | low-voltage cascode PMOS mirror 1:4 from five equal units | vdd vss in out iref |
 | threshold_dac | vref across rppd as the reference, six binary-weighted PMOS sources steered by their own inverters, 8-LSB pedestal sink | vdd vss vref thr0 .. thr5 out iref |
-| comparator | Traff current comparator with a shunt resistor for a defined input resistance, 2 uA hysteresis while the output is high, buffer | vdd vss in out |
+| comparator | Traff current comparator with a shunt resistor for a defined input resistance, about 3.5 uA of hysteresis while the output is high, buffer | vdd vss in out |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel and `spice/readout.spice` adds the bias. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
-The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.39 uA at the comparator at tt). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
+The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
 
 The design review of the plan is in `doc/design_review.rst` and the failures met while designing are in `doc/failures.md`.

@@ -13,6 +13,10 @@ Each entry is a failure met while the channel was designed, with its cause and t
 2. Mirror cascodes narrowed from 160 to 100 um: 10.9 ns.
 3. Regulator lead capacitor cut from 1.9 to 1.35 pF with Rz raised to 2.1 kOhm, which lifts the front-end share to 34 MHz: 9.4 ns at ss_cold and 8.8 ns at ss_hot. The margin without a detector fell to 42 degrees at ff_cold, and a larger output capacitor (0.34 pF) did not bring it back but cost 0.4 ns of rise, so it was not kept.
 
+**Threshold sigma of 0.42 p.e. at tt.** With 48 um2 sink units, a 1.6 um2 input pair in the cascode amplifier and 30 um2 mirror units (cut for the rise), the offset sigma over 30 samples reached 0.42 p.e. against the 0.5 limit. The sink units were grown to 95 um2 at the same overdrive (68u/1.4u) and the amplifier's input pair to 6.4 um2, which gives 0.34 p.e.
+
+**Retriggering at 0.5 p.e. at the fast corners.** With 2 uA of hysteresis the retrigger bench saw one extra output pulse over five single-cell events at ff_cold and at ff_hot, where the node noise is highest. The hysteresis resistor was shortened from 250 to 156 kOhm, for about 3.5 uA, and the extra pulses are gone at both corners.
+
 ## Threshold DAC
 
 **Swapped PMOS drain and source.** The first DAC netlist had drain and source of every PMOS exchanged, because the schematic placed PMOS pins in source-first order. Reading the netlist device by device found it, and the pins were corrected.
