@@ -5,6 +5,11 @@
 .param code=14
 .option method=gear reltol=1e-4
 
+* Some codes need more than the default 100 Newton iterations for their
+* operating point. Without this, ngspice falls back to a transient start and
+* returns a wrong current (code 50 at ss_cold read -139 uA).
+.option itl1=400
+
 * Code 14 (1.5 p.e.) keeps the comparator quiet through the single-cell
 * pulse with its input near the working point, as in the pulse bench.
 vdd vdd 0 {vdd}

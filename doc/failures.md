@@ -41,6 +41,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
 
+**A DNL of 104 LSB at ss_cold.** The operating point of code 50 at ss_cold did not converge in 100 iterations, and ngspice's fallback returned -139 uA instead of 95 uA. The DAC bench now allows 400 iterations (itl1), and every code converges.
+
 **`reset` undid `alter`.** After `alter vinject acmag = 0` and a `reset`, both injections were active again, and the cascode loop read a gain of -2.2. Each injection's magnitude is now a parameter that `alterparam` sets before the `reset`.
 
 **A bound that the bench could not meet by design.** The first retrigger row asked for one pulse per event at code 12, where the threshold equals the single-cell peak and about half the events fire by design. The bench now counts missed events and extra pulses apart, and code 12 is held only to no extra pulses.
