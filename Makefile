@@ -56,7 +56,7 @@ signoff: netlist
 	signoff run $(CONFIG) | tee build/signoff.log; test $${PIPESTATUS[0]} -le 1
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 clean:
 	rm -rf build

@@ -1,39 +1,17 @@
 Overload recovery after a 3000-cell event
-.include spice/readout.spice
-.include benches/sipm.spice
 
-* power the channel
+.include benches/fixture.spice
+.include benches/code.spice
+.param code=8
+
 vdd vdd 0 {vdd}
-vss vss 0 0
-vref vrefsrc 0 {vref}
-rref vrefsrc vref 1k
-cref vref 0 10p
-
-* set threshold code 8
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 {vdd}
-vcode4 code4 0 0
-vcode5 code5 0 0
-rcode0 code0 thr0 1k
-rcode1 code1 thr1 1k
-rcode2 code2 thr2 1k
-rcode3 code3 thr3 1k
-rcode4 code4 thr4 1k
-rcode5 code5 thr5 1k
 
 * fire one 3000-cell event and three single cells after it
 .param event=1 single=1
-vbias sipm_supply 0 {vref + 24 + 0.88}
-rbias sipm_supply cathode 1k
-cbias cathode 0 100n
 xevent in cathode sipm nf=3000 n=3594 t0=20n amp={event}
 xcell1 in cathode sipm nf=1 n=2 t0=220n amp={single}
 xcell2 in cathode sipm nf=1 n=2 t0=520n amp={single}
 xcell3 in cathode sipm nf=1 n=2 t0=1020n amp={single}
-
-xdut vdd vss in vref thr0 thr1 thr2 thr3 thr4 thr5 out readout
 
 * use gear, because the 50 ps avalanche edge stalls trapezoidal steps
 .option method=gear reltol=1e-4
@@ -71,13 +49,13 @@ let ratio2 = seen2 / ref2
 let ratio3 = seen3 / ref3
 * take the first cell seen at half to twice its size alone, 2 if none is
 let recovered_us = 2
-if ratio3 > 0.5 and ratio3 < 2
+if ratio3 gt 0.5 and ratio3 lt 2
   let recovered_us = 1
 end
-if ratio2 > 0.5 and ratio2 < 2
+if ratio2 gt 0.5 and ratio2 lt 2
   let recovered_us = 0.5
 end
-if ratio1 > 0.5 and ratio1 < 2
+if ratio1 gt 0.5 and ratio1 lt 2
   let recovered_us = 0.2
 end
 echo "vin_peak_v = $vin_peak_v"

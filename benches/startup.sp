@@ -36,25 +36,25 @@ while run < 2
   let final_low = final_in
   foreach pin vreg vmir vdac
     let last = i($pin)[length(time) - 1]
-    if last < final_low
+    if last lt final_low
       let final_low = last
     end
   end
-  if final_low < bias_low
+  if final_low lt bias_low
     let bias_low = final_low
   end
 
   * Measure from the end of the ramp until iref_in stays within 5 percent
-  if final_in < 1e-6
+  if final_in lt 1e-6
     let start = 1e-3
   else
     let outside = abs(i(vin) - final_in) gt 0.05*final_in
     let start = vecmax(outside*time) - ramp
   end
-  if start < 0
+  if start lt 0
     let start = 0
   end
-  if start > start_worst
+  if start gt start_worst
     let start_worst = start
   end
   let run = run + 1

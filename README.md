@@ -25,6 +25,42 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 The table below is the whole sign-off run on the schematic, with estimated wire loads, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. No block is drawn yet, so no figure is from an extracted layout. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
+Run: `signoff run signoff/readout.toml`, 2026-12-22 23:11 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wrong fire decisions of the whole channel from power-up, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong fire decisions of the whole channel from power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Bias settled after the supply ramp, fast and slow ramps | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Bias reference current after start-up, lowest of both ramps | at least 1 | 6.1457 | uA | ss_cold | 6.1457 | 15.249 | met on the schematic |
+| Regulation-loop phase margin with the SiPM model attached | at least 50 | 58.328 | deg | ff_cold | 58.328 | 66.105 | met on the schematic |
+| Input resistance at 1 MHz | at most 10 | 5.9056 | Ohm | ss_hot | 1.7796 | 5.9056 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.1867 | ns | ss_cold | 4.1215 | 9.1867 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.1867 | ns | ss_cold | 4.1215 | 9.1867 | missed on the schematic (stretch) |
+| Single-cell 1/e recovery at the comparator input | at most 45 | 28.284 | ns | ss_hot | 19.187 | 28.284 | met on the schematic |
+| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3876 |  | ff_hot | 3.3876 | 5.7952 | missed on the schematic (stretch) |
+| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.3399 | p.e. | tt, sigma of 30 samples | 0.3399 | 0.3399 | met on the schematic |
+| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.24909 | p.e. | tt | 0.24909 | 0.24909 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.032149 | LSB | ss_cold | 0.027274 | 0.032149 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.18873 | LSB | tt sample 5 | 0.026396 | 0.18873 | met on the schematic |
+| Channel and bias power, idle, from a transient | at most 3 | 1.7983 | mW | tt | 1.7983 | 1.7983 | met on the schematic |
+| Model against transistors, single-photoelectron peak at the comparator input | at most 10 |  | % |  |  |  | not measured |
+| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| Logic outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
+| Threshold offset at code 12 without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.39753 | p.e. | ff_cold | -0.064992 | 0.39753 | met on the schematic |
+| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 41.277 | deg | ff_cold | 41.277 | 65.361 | missed on the schematic |
+| Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 59.32 | deg | ff_cold | 59.32 | 71.02 | met on the schematic |
+| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0823 | V | ss_cold | 1.0519 | 1.0823 | missed on the schematic |
+| First single cell detected again after a 3000-cell event | at most 1 | 0.2 | us | tt | 0.2 | 0.2 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Single-cell events missed with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Output pulses between events with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 12 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 9 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 3 |  | ss_hot | 0 | 3 | missed on the schematic (stretch) |
+| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 57.255 | deg | tt | 57.255 | 60.855 | met on the schematic |
 <!-- end of results -->
 
 ## Getting started
