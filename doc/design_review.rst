@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the channel was reviewed twice before circuit work, by reading
-it against the specification and working concrete cases by hand. No circuit
-was simulated in either review. The tables keep each failing case, its
+it against the specification and working concrete cases by hand or with
+short numeric calculations. No circuit was simulated in either review. The tables keep each failing case, its
 severity, the fix that the design carries and the bench or row that covers
 it, with where that stands now. Figures name their run in the README's
 results table.
@@ -69,7 +69,7 @@ First review
      - The loop copies the regulator noise onto the input, so the SNR is 4.1 to 4.3, not 8.
      - serious
      - Regulator input noise target of 4 nV/rtHz and a node pole near 60 MHz.
-     - Noise bench (estimate) at every corner, stretch row snr. The regulator reaches about 6 nV/rtHz, so the row is not met at every corner.
+     - Noise bench (estimate) at every corner, stretch row snr. The row is missed at ff_hot (3.4) in the run of the README's results table, because the regulator's noise is above the target.
    * - R11
      - CI time of the first plan came to 23 to 29 minutes before layout and flow.
      - minor

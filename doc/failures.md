@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that was made.
+Each entry is a failure met while the channel was designed, with its cause and the fix that was made. Figures in this log come from `signoff sim` runs of the named bench and corner on the schematic as it stood at that step, and are superseded by the README's results table.
 
 ## Whole channel
 
