@@ -23,7 +23,7 @@ First review
    * - R1
      - Threshold offset at tt: 10 um2 sink units give 0.55 to 0.6 p.e. sigma against 0.5.
      - serious
-     - NMOS sink units of 48 um2 and PMOS mirror units of 40 um2.
+     - NMOS sink units of 95 um2 and PMOS mirror units of 30 um2 (cut from 40 um2 for the rise at ss_cold).
      - ``make mc`` and the row threshold_offset (30 samples at tt), met on the schematic. The runs with mismatch only in the sinks and only in the mirror are not made yet and stand in signoff/pending.
    * - R2
      - Baseline sink drain at the comparator node and input sink drain at 0.3 V: the Early effect moves the mean threshold by 0.6 to 2.4 p.e.

@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=l6 lab=s0}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l9 lab=vdd}
-T {40 um2 unit for 0.45% sigma, Vsg 0.48 V at 100 uA} 60 -410 0 0 0.2 0.2 {}
+T {30 um2 unit for about 0.5% sigma, cut from 40 um2 for the rise at ss_cold} 60 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MC0 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l10 lab=in}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l11 lab=vcas}
