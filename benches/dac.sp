@@ -1,59 +1,49 @@
 * Threshold DAC step and linearity in the channel
 
-.include benches/fixture.spice
-.include benches/code.spice
-.param code=14
+.include benches/probed.spice
 .option method=gear reltol=1e-4
 
-* Some codes need more than the default 100 Newton iterations for their
-* operating point. Without this, ngspice falls back to a transient start and
-* returns a wrong current (code 50 at ss_cold read -139 uA).
-.option itl1=400
-
-* Code 14 (1.5 p.e.) keeps the comparator quiet through the single-cell
-* pulse with its input near the working point, as in the pulse bench.
+* Every code by a DC sweep of one code voltage that sets the six bit drivers,
+* so that each operating point starts from the one before. Separate operating
+* points from zero needed gmin stepping on the extracted front end, about ten
+* times slower. Code 14 (1.5 p.e.) stands during the single-cell pulse, where
+* the comparator stays quiet with its input near the working point.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=100n
+vcode code 0 14
+bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bthr3 thr3_source 0 v={vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bthr4 thr4_source 0 v={vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bthr5 thr5_source 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+rthr0 thr0_source thr0 1k
+rthr1 thr1_source thr1 1k
+rthr2 thr2_source thr2 1k
+rthr3 thr3_source thr3 1k
+rthr4 thr4_source thr4 1k
+rthr5 thr5_source thr5 1k
 
 .control
-save v(out) v(vdd) i(v.xdut.xchannel.vprobe)
+save v(out) v(vdd) i(vprobe)
 
 * single-cell peak of the current into the comparator
 tran 0.02n 250n 0 0.2n
-let probe = i(v.xdut.xchannel.vprobe)
+let probe = i(vprobe)
 meas tran baseline_a avg probe from=80n to=99n
 meas tran lowest_a min probe from=100n to=200n
 let peak_ua = (baseline_a - lowest_a) * 1e6
 echo "peak_ua = $&peak_ua"
+set peak = "$&peak_ua"
 
-* every code by its bit drivers, one operating point each
-set transient = $curplot
-let current = vector(64)
-let taken = 0
-let code = 0
-while code < 64
-  let bit = code
-  let k = 0
-  while k < 6
-    let level = (bit - 2 * floor(bit / 2)) * v(vdd)[0]
-    alter vthr$&k dc = $&level
-    let bit = floor(bit / 2)
-    let k = k + 1
-  end
-  set sampled = none
-  op
-  let sample = i(v.xdut.xchannel.vprobe)
-  set sampled = "$&sample"
-  destroy $curplot
-  setplot $transient
-  let current[code] = $sampled
-  let taken = taken + 1 + 0 * $sampled
-  let code = code + 1
-end
+* every code in one sweep
+dc vcode 0 63 1
+let current = i(vprobe)
 
 * step, linearity and range, only from a complete set of codes
-if taken ne 64
-  echo "dac bench: $&taken of 64 operating points were taken"
+let codes_taken = length(current)
+if codes_taken ne 64
+  echo "dac bench: the sweep gave $&codes_taken of 64 codes"
 else
   let lsb = (current[63] - current[0]) / 63
   let steps = (current[1,63] - current[0,62]) / lsb - 1
@@ -62,7 +52,7 @@ else
   let inl_lsb = vecmax(abs(current - ideal)) / abs(lsb)
   let lsb_ua = lsb * 1e6
   let full_scale_ua = (current[63] - current[0]) * 1e6
-  let step_pe = lsb_ua / peak_ua
+  let step_pe = lsb_ua / $peak
   echo "lsb_ua = $&lsb_ua"
   echo "full_scale_ua = $&full_scale_ua"
   echo "inl_lsb = $&inl_lsb"

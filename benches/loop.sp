@@ -9,11 +9,11 @@
 * regulator side is only a MOS gate: T = -v(in) / v(sense). The input is
 * a port of the channel, so its flattened name is the top-level in.
 vdd vdd 0 {vdd}
-vinject xdut.xchannel.sense in dc 0 ac {1 - base_injection}
+vinject xdut.xchannel.xfront_end.sense in dc 0 ac {1 - base_injection}
 
 * The baseline cascode loop is opened the same way at its sense resistor.
 .param base_injection=0
-vinject_base xdut.xchannel.xinput_stage.sink_sense xdut.xchannel.xinput_stage.sink
+vinject_base xdut.xchannel.xfront_end.xinput_stage.sink_sense xdut.xchannel.xfront_end.xinput_stage.sink
 + dc 0 ac {base_injection}
 
 * dark detector, or 1 pF of pad in its place
@@ -23,13 +23,13 @@ rsipm in_sipm in {detector ? 1m : 1t}
 cpad in 0 {detector ? 1f : 1p}
 
 .control
-save v(in) v(xdut.xchannel.sense) v(xdut.xchannel.xinput_stage.sink)
-+ v(xdut.xchannel.xinput_stage.sink_sense)
+save v(in) v(xdut.xchannel.xfront_end.sense) v(xdut.xchannel.xfront_end.xinput_stage.sink)
++ v(xdut.xchannel.xfront_end.xinput_stage.sink_sense)
 foreach attached 1 0
   alterparam detector = $attached
   reset
   ac dec 40 10k 10g
-  let loop = -v(in) / v(xdut.xchannel.sense)
+  let loop = -v(in) / v(xdut.xchannel.xfront_end.sense)
   let magnitude = abs(loop)
   let phase = 180 / pi * cph(loop)
   meas ac ugf when magnitude=1 fall=1
@@ -52,7 +52,7 @@ alterparam base_injection = 1
 alterparam detector = 1
 reset
 ac dec 40 10k 10g
-let loop = -v(xdut.xchannel.xinput_stage.sink) / v(xdut.xchannel.xinput_stage.sink_sense)
+let loop = -v(xdut.xchannel.xfront_end.xinput_stage.sink) / v(xdut.xchannel.xfront_end.xinput_stage.sink_sense)
 let magnitude = abs(loop)
 let phase = 180 / pi * cph(loop)
 meas ac ugf when magnitude=1 fall=1

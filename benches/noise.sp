@@ -1,6 +1,6 @@
 * Noise at the comparator input, estimate
 
-.include benches/fixture.spice
+.include benches/probed.spice
 .include benches/code.spice
 .param code=14
 
@@ -10,13 +10,13 @@
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=100n
 iinject 0 in dc 0 ac 1
-hsense sense 0 v.xdut.xchannel.vprobe 1
+hsense sense 0 vprobe 1
 rsense sense 0 1meg
 
 .control
 * single-cell peak of the current into the comparator
 tran 0.02n 250n 0 0.2n
-let probe = i(v.xdut.xchannel.vprobe)
+let probe = i(vprobe)
 meas tran baseline_a avg probe from=80n to=99n
 meas tran lowest_a min probe from=100n to=200n
 let peak_ua = (baseline_a - lowest_a) * 1e6

@@ -1,6 +1,6 @@
 Overload recovery after a 3000-cell event
 
-.include benches/fixture.spice
+.include benches/probed.spice
 .include benches/code.spice
 .param code=8
 
@@ -16,28 +16,34 @@ xcell3 in cathode sipm nf=1 n=2 t0=1020n amp={single}
 * use gear, because the 50 ps avalanche edge stalls trapezoidal steps
 .option method=gear reltol=1e-4
 .control
-save v(in) i(v.xdut.xchannel.vprobe)
+save v(in) i(vprobe)
 
 * run the event with the cells, the event alone, the cells alone
 tran 0.5n 1.1u
-linearize v(in) i(v.xdut.xchannel.vprobe)
+linearize v(in) i(vprobe)
 meas tran vin_peak max v(in)
 set vin_peak_v = "$&vin_peak"
 alterparam single = 0
 reset
 tran 0.5n 1.1u
-linearize i(v.xdut.xchannel.vprobe)
+linearize v(in) i(vprobe)
+
+* return of the input within 50 mV of its level before the event alone
+meas tran vin_before avg v(in) from=5n to=19n
+let outside = abs(v(in) - vin_before) gt 0.05
+let settle_ns = (vecmax(outside * time) - 20n) * 1e9
+set settle = "$&settle_ns"
 alterparam event = 0
 alterparam single = 1
 reset
 tran 0.5n 1.1u
-linearize i(v.xdut.xchannel.vprobe)
+linearize i(vprobe)
 
 * compare each cell with and without the event, in the current the comparator takes
-let both = tran2.i(v.xdut.xchannel.vprobe)
-let alone = tran4.i(v.xdut.xchannel.vprobe)
+let both = tran2.i(vprobe)
+let alone = tran4.i(vprobe)
 let response = abs(both - alone)
-let reference = abs(i(v.xdut.xchannel.vprobe) - i(v.xdut.xchannel.vprobe)[0])
+let reference = abs(i(vprobe) - i(vprobe)[0])
 meas tran seen1 max response from=220n to=250n
 meas tran ref1 max reference from=220n to=250n
 meas tran seen2 max response from=520n to=550n
@@ -59,6 +65,7 @@ if ratio1 gt 0.5 and ratio1 lt 2
   let recovered_us = 0.2
 end
 echo "vin_peak_v = $vin_peak_v"
+echo "settle_ns = $settle"
 echo "cell_0u2_ratio = $&ratio1"
 echo "cell_0u5_ratio = $&ratio2"
 echo "cell_1u0_ratio = $&ratio3"

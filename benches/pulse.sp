@@ -1,6 +1,6 @@
 Single-cell pulse at the comparator input
 
-.include benches/fixture.spice
+.include benches/probed.spice
 .include benches/code.spice
 .param code=14
 .param cells=1
@@ -12,11 +12,11 @@ xsipm in cathode sipm nf={cells} n=3600 t0=300n amp=1
 
 .option method=gear reltol=1e-4
 .control
-save v.xdut.xchannel.vprobe#branch v(out)
+save vprobe#branch v(out)
 tran 20p 550n 0 50p
 
 * Take the baseline in two windows before the pulse
-let probe = v.xdut.xchannel.vprobe#branch
+let probe = vprobe#branch
 meas tran early avg probe from=150n to=200n
 meas tran late avg probe from=250n to=295n
 let drift_ua = abs(late - early) * 1e6

@@ -13,7 +13,7 @@ itest 0 in dc 0 ac 1
 .control
 op
 let vin_v = v(in)
-let gate_v = v(xdut.xchannel.gate)
+let gate_v = v(xdut.xchannel.xfront_end.gate)
 echo "vin_v = $&vin_v"
 echo "gate_v = $&gate_v"
 ac lin 1 1meg 1meg

@@ -1,25 +1,47 @@
 * Threshold trip point at a mid code
 
-.include benches/fixture.spice
+.include benches/probed.spice
 .include benches/code.spice
-.param code=12
+.param code=14
 .option method=gear reltol=1e-4
 
-* One photoelectron is 2.508 uA of steady input current: the single-cell
-* peak at the comparator at the typical corner (10.03 uA, pulse bench)
-* divided by the mirror gain of 4. Code 12 asks for 1 p.e. above the
-* code-8 pedestal.
+* The photoelectron is taken in this deck: the single-cell peak at the
+* comparator input, at code 14 so that the comparator stays quiet, and the
+* DC gain from the input to the comparator input. Code 12 then asks for
+* 1 p.e. above the code-8 pedestal.
 vdd vdd 0 {vdd}
-xsipm in cathode sipm nf=1 amp=0
+xsipm in cathode sipm nf=1 t0=100n
 iinject 0 in 0
 
 .control
-save v(out) v(in) v(vdd)
+save v(out) v(vdd) i(vprobe)
+
+* single-cell peak of the current into the comparator
+tran 0.02n 250n 0 0.2n
+let probe = i(vprobe)
+meas tran baseline_a avg probe from=80n to=99n
+meas tran lowest_a min probe from=100n to=200n
+let peak_a = baseline_a - lowest_a
+set peak = "$&peak_a"
+
+* code 12 by its bit drivers
+alter vthr1 dc = 0
+alter vthr2 dc = $&v(vdd)[0]
+alter vthr3 dc = $&v(vdd)[0]
+
+* trip point, and the gain below it
 dc iinject -3u 8u 0.01u
 let mid = 0.5 * v(vdd)[0]
 meas dc trip_a when v(out)=$&mid rise=1
-let offset_pe = trip_a / 2.508e-6 - 1
+meas dc probe_low find i(vprobe) at=-2u
+meas dc probe_high find i(vprobe) at=-1u
+let gain = (probe_low - probe_high) / 1u
+let photoelectron_a = $peak / gain
+let offset_pe = trip_a / photoelectron_a - 1
 let trip_ua = trip_a * 1e6
+let photoelectron_ua = photoelectron_a * 1e6
+echo "gain = $&gain"
+echo "photoelectron_ua = $&photoelectron_ua"
 echo "trip_ua = $&trip_ua"
 echo "offset_pe = $&offset_pe"
 .endc

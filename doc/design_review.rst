@@ -101,8 +101,8 @@ Second review
    * - S2
      - Capacitance-only extraction hides wire and via resistance between the input pin and the sense tap, which adds directly to the input resistance.
      - serious
-     - The regulator senses the input on its own line (a separate net with its own resistor in the channel), so the layout can take the tap at the common-gate source. The extraction must include resistance on the input, sense and sink-ground nets.
-     - Not built yet: the layout and its extraction stand in signoff/pending with this rule.
+     - The regulator senses the input on a Kelvin line of its own, a port sense of the input stage with its rppd inside the cell, tapped at the pad where the SiPM lands. The wiring from the pad to the common-gate source then lies inside the loop and is divided by its gain. The input stage is extracted with resistance (corrected by entry L2 below: the first fix placed the tap at the common-gate source, which leaves that wiring outside the loop).
+     - Row input_resistance on the rc-extracted input stage at every corner.
    * - S3
      - The photoelectron was measured ahead of the node pole, so the real step would be 0.28 p.e.
      - serious
@@ -113,3 +113,73 @@ Second review
      - serious
      - Loop bench for that amplifier with the full gate load.
      - Bench dac_loop, row dac_loop_margin (at least 50 degrees) at every corner.
+
+Review of the first landing and of the layout plan
+--------------------------------------------------
+
+The first landing (the channel on the schematic at the five corners) was
+reviewed by reading every netlist and bench, by a whole CI run on a clean
+clone, and by scratch runs at four crossings. The plan for the layout was
+then read against the netlists, the kit's Magic extraction rules and the
+sign-off tool's documented behaviour. Nothing was simulated in the second
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - L1
+     - The leaf schematics were grids of devices joined only by net labels, so no current path or mirror could be read from them.
+     - serious for review and layout
+     - Every schematic redrawn with wires, signal left to right, supplies at top and bottom, and unit arrays as vector instances (the DAC's units as MU5[31:0] and the like), with the same netlist.
+     - A netgen comparison of each redrawn netlist against the one before, once, recorded in doc/failures.md.
+   * - L2
+     - With the sense tap at the common-gate source, the wiring from the pad lies outside the loop and adds to the input resistance directly (a single Via1 is 9 Ohm, 20 Ohm at wcs).
+     - serious
+     - The sense rppd moves into the input stage as a port sense of its own, drawn as a Kelvin line from the point where the SiPM lands. Via arrays on the input path, and every sink source at equal resistance to one vss point. The input stage is extracted with resistance.
+     - Row input_resistance on the rc-extracted input stage at every corner. A scratch run with the tap at the common-gate end is recorded in doc/failures.md.
+   * - L3
+     - A 0 V source between the comparator node and the comparator sat in the product netlist.
+     - minor
+     - The channel is split into front_end and comparator. Benches that measure the comparator current build the readout from its parts with their own ammeter.
+     - Every bench of the channel.
+   * - L4
+     - The threshold bench divided by a photoelectron taken once from the typical pulse run.
+     - minor
+     - The bench measures the single-cell peak and the DC gain in the same deck. The block benches keep a typical constant, with the run that made it named beside it.
+     - Rows threshold_offset and threshold_mean.
+   * - L5
+     - The rise at ss_cold was 9.19 ns on the schematic against 10 ns on the extracted core.
+     - serious risk
+     - Compact mirror input and node, extraction before any other layout work.
+     - Row rise_time on the extracted core at every corner.
+   * - L6
+     - threshold_mean read +0.40 p.e. at both fast corners.
+     - serious risk
+     - Cause found in L4's constant: at ff the reference resistor is low and the peak high. With the photoelectron from the same deck the mean is +0.04 to +0.16 p.e. on the schematic.
+     - Row threshold_mean at every corner.
+   * - L7
+     - Once a block is drawn, a fault patched into its schematic changes no simulation, and LVS cannot see source and drain exchanged.
+     - serious
+     - The circuit fault sits in a block that stays schematic (the DAC's reference resistor), and the layout fault is a slip in the layout script (mirror units drawn at 0.45 um).
+     - The faults checks of signoff/readout.toml (dac_step) and signoff/gain_mirror.toml (lvs).
+   * - L8
+     - The sign-off extracts each drawn block once with the kit's typical rules, so the slow corners never see Via1 at 20 Ohm or Metal1 at 135 mOhm a square.
+     - serious
+     - Written as a 'tool:' row in signoff/pending. `make pex-max` extracts both blocks with Magic's maximum-resistance style and runs rin and threshold at ss_hot on them.
+     - doc/max_resistance.md, made by that target.
+   * - L9
+     - A sigma row removes the mean, so a systematic ground or supply drop is judged only by threshold_mean, and a capacitance-only mirror shows no supply resistance.
+     - serious
+     - Both blocks extracted with resistance. Each analog configuration adds a row on the block's share without mismatch at every corner, within 0.1 p.e.
+     - Rows sinks_offset_mean and mirror_systematic.
+   * - L10
+     - The input stage's 36 x 36 um MIM capacitor exceeds the 30 um side that Magic's generator accepts through gencell.
+     - minor
+     - Drawn with cap_cmim_draw directly at its full size.
+     - LVS of the input stage.

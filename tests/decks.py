@@ -30,3 +30,16 @@ def run(circuit, control):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, result.stdout + result.stderr
+
+
+def circuit(bench):
+    """Netlist lines of a bench, without its title line and .control block."""
+    text = (ROOT / "benches" / bench).read_text()
+    return text.split(".control", 1)[0].split("\n", 1)[1]
+
+
+def bench_figures(circuit, bench, label=""):
+    """Run a bench's measurement on a known circuit, print and return its figures and log."""
+    figures, log = run(circuit, measurement(bench))
+    print(bench, label, figures)
+    return figures, log

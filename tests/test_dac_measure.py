@@ -9,21 +9,16 @@ VDD = 1.2
 
 
 def resistor_dac(weights, pulse=5e-6):
-    """Bits through resistors into a 0 V probe inside xdut.xchannel, plus a signal dip."""
-    resistors = "\n".join(f"r{k} t{k} node {VDD / (weight * LSB):.6e}" for k, weight in enumerate(weights))
-    pins = " ".join(f"t{k}" for k in range(6))
-    sources = "\n".join(f"vthr{k} thr{k} 0 {VDD if (40 >> k) & 1 else 0}" for k in range(6))
+    """Bits of a swept code voltage through resistors into the 0 V probe, plus a signal dip."""
+    bits = "\n".join(f"bthr{k} thr{k} 0 v={VDD} * (floor((v(code) + 0.5) / {2 ** k}) - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))"
+                      for k in range(6))
+    resistors = "\n".join(f"r{k} thr{k} node {VDD / (weight * LSB):.6e}" for k, weight in enumerate(weights))
     return f"""
-.subckt channel {pins}
+vcode code 0 14
+{bits}
 {resistors}
 vprobe node 0 0
 isignal node 0 pwl(0 0 110n 0 115n {pulse} 160n 0)
-.ends
-.subckt readout {pins}
-xchannel {pins} channel
-.ends
-{sources}
-xdut {" ".join(f"thr{k}" for k in range(6))} readout
 vvdd vdd 0 {VDD}
 vout out 0 0
 """

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results table of the README from the last whole sign-off run."""
+"""Results tables of the README from the last whole sign-off runs."""
 import datetime
 import json
 import pathlib
@@ -7,13 +7,13 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "signoff" / "readout"
-START = "<!-- results: made by tools/results_table.py from build/signoff/readout -->"
-END = "<!-- end of results -->"
+MARKER = re.compile(r"<!-- results: made by tools/results_table.py from build/signoff/(\w+) -->\n.*?"
+                    r"<!-- end of results -->", re.S)
 
 
-def table(run):
-    """The spec table of the run, headed by the run that made it."""
+def table(name):
+    """The spec table of one configuration's run, headed by the run that made it."""
+    run = ROOT / "build" / "signoff" / name
     report = json.loads((run / "report.json").read_text())
     rows = (run / "spec" / "table.md").read_text().strip()
     if not rows.startswith("| Row |"):
@@ -21,21 +21,28 @@ def table(run):
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     verdict = report.get("verdict")
     if not verdict:
-        raise SystemExit("report.json has no verdict")
-    return (f"Run: `signoff run signoff/readout.toml`, {stamp:%Y-%m-%d %H:%M} UTC, verdict {verdict}. "
+        raise SystemExit(f"{run / 'report.json'} has no verdict")
+    return (f"Run: `signoff run signoff/{name}.toml`, {stamp:%Y-%m-%d %H:%M} UTC, verdict {verdict}. "
             "Worst is the worst corner or sample, Where names it, and the status says whether the "
-            "figure comes from the schematic.\n\n" + rows)
+            "figure comes from the schematic or the extracted layout.\n\n" + rows)
 
 
 def main():
     readme = ROOT / "README.md"
     text = readme.read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
+    names = MARKER.findall(text)
+    if not names:
         sys.exit("README.md has no results markers")
-    print(f"reading {RUN}")
-    readme.write_text(pattern.sub(lambda _: f"{START}\n{table(RUN)}\n{END}", text))
-    print("README.md results table rewritten")
+    for name in names:
+        print(f"reading build/signoff/{name}")
+
+    def replace(match):
+        name = match.group(1)
+        return (f"<!-- results: made by tools/results_table.py from build/signoff/{name} -->\n"
+                f"{table(name)}\n<!-- end of results -->")
+
+    readme.write_text(MARKER.sub(replace, text))
+    print(f"README.md results tables rewritten: {', '.join(names)}")
 
 
 if __name__ == "__main__":

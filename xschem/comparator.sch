@@ -4,109 +4,177 @@ K {}
 V {}
 S {}
 E {}
-T {Current comparator} -400 -700 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=in}
-C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=out}
-T {Input inverter with shunt feedback} 0 -560 0 0 0.2 0.2 {}
-T {RF holds sense at the trip point of MN2 and MP2 at zero input current, so the decision falls on the current zero crossing.} 0 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.3u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l5 lab=sense}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l8 lab=vdd}
-T {gain 23 to 33 with MN1, 85 uA at tt} 60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN1 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l9 lab=sense}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=in}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l12 lab=vss}
-T {trip point 0.5 to 0.62 V} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RF w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 500 -330 0 1 {name=l13 lab=in}
-C {devices/lab_pin.sym} 500 -270 0 1 {name=l14 lab=sense}
-T {47 kOhm, input 2.3 kOhm at balance} 560 -310 0 0 0.2 0.2 {}
-T {Complementary followers} 1000 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MFN l=0.2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l16 lab=sense}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l17 lab=in}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l18 lab=vss}
-T {sources the signal current} 1060 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MFP l=0.2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l20 lab=sense}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l21 lab=in}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l22 lab=in}
-T {own well, sinks 93 uA with in under 0.71 V} 1060 -210 0 0 0.2 0.2 {}
-T {Gain stages and buffer} 1600 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MP2 l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -370 0 1 {name=l23 lab=decide}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l24 lab=sense}
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1620 -400 0 1 {name=l26 lab=vdd}
-T {half of MP1, same trip point} 1660 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MN2 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -230 0 1 {name=l27 lab=decide}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l28 lab=sense}
-C {devices/lab_pin.sym} 1620 -170 0 1 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 1620 -200 0 1 {name=l30 lab=vss}
-T {half of MN1} 1660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -370 0 1 {name=l31 lab=high}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=l32 lab=decide}
-C {devices/lab_pin.sym} 2120 -430 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 2120 -400 0 1 {name=l34 lab=vdd}
-T {logic inverter} 2160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -200 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -230 0 1 {name=l35 lab=high}
-C {devices/lab_pin.sym} 2080 -200 0 0 {name=l36 lab=decide}
-C {devices/lab_pin.sym} 2120 -170 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 2120 -200 0 1 {name=l38 lab=vss}
-T {logic inverter} 2160 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -370 0 1 {name=l39 lab=low}
-C {devices/lab_pin.sym} 2580 -400 0 0 {name=l40 lab=high}
-C {devices/lab_pin.sym} 2620 -430 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 2620 -400 0 1 {name=l42 lab=vdd}
-T {logic inverter} 2660 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -200 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -230 0 1 {name=l43 lab=low}
-C {devices/lab_pin.sym} 2580 -200 0 0 {name=l44 lab=high}
-C {devices/lab_pin.sym} 2620 -170 0 1 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 2620 -200 0 1 {name=l46 lab=vss}
-T {logic inverter} 2660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -400 0 0 {name=MP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -370 0 1 {name=l47 lab=out}
-C {devices/lab_pin.sym} 3080 -400 0 0 {name=l48 lab=low}
-C {devices/lab_pin.sym} 3120 -430 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 3120 -400 0 1 {name=l50 lab=vdd}
-T {output buffer} 3160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -200 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -230 0 1 {name=l51 lab=out}
-C {devices/lab_pin.sym} 3080 -200 0 0 {name=l52 lab=low}
-C {devices/lab_pin.sym} 3120 -170 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 3120 -200 0 1 {name=l54 lab=vss}
-T {output buffer} 3160 -210 0 0 0.2 0.2 {}
-T {Hysteresis, on while out is high} 0 40 0 0 0.2 0.2 {}
-T {RH pulls current out of in only after the output has switched, so it lowers the release point and leaves the trip point alone.} 0 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RH w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l55 lab=in}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l56 lab=hold}
-T {156 kOhm, 3.5 uA at the trip voltage against retriggering} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l57 lab=hold}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l58 lab=high}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l60 lab=vss}
-T {switch} 560 190 0 0 0.2 0.2 {}
-T {Wire loads} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 170 0 1 {name=l61 lab=in}
-C {devices/lab_pin.sym} 1000 230 0 1 {name=l62 lab=vss}
-T {input net across the block} 1060 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 170 0 1 {name=l63 lab=sense}
-C {devices/lab_pin.sym} 1400 230 0 1 {name=l64 lab=vss}
-T {follower gates} 1460 190 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -560 -500 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -560 700 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -560 0 0 0 {name=p3 lab=in}
+C {devices/opin.sym} 2000 0 0 0 {name=p4 lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MP1 l=0.3u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MN1 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -300 3 0 {name=RF w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 0 {name=MFN l=0.2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 120 0 0 {name=MFP l=0.2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=MP2 l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN2 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -120 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -120 0 0 {name=MP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 880 360 3 0 {name=RH w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 450 0 1 {name=MH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -320 200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 140 250 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 320 -120 0 1 {name=l5 lab=vss}
+C {devices/lab_wire.sym} 100 0 0 0 {name=l6 lab=sense}
+C {devices/lab_wire.sym} 860 0 0 0 {name=l7 lab=decide}
+C {devices/lab_wire.sym} 1160 0 0 0 {name=l8 lab=high}
+C {devices/lab_wire.sym} 1460 0 0 0 {name=l9 lab=low}
+C {devices/lab_wire.sym} 1060 360 0 0 {name=l10 lab=hold}
+N -20 -120 -60 -120 {}
+N -60 -120 -60 0 {}
+N -60 0 -60 120 {}
+N -60 120 -20 120 {}
+N 20 -90 20 0 {}
+N 20 0 20 90 {}
+N 20 -120 20 -150 {}
+N 20 -150 20 -500 {}
+N 20 120 20 150 {}
+N 20 150 20 700 {}
+N -560 0 -320 0 {}
+N -320 0 -200 0 {}
+N -200 0 -60 0 {}
+N -200 -300 -200 0 {}
+N -200 0 -200 360 {}
+N -200 -300 70 -300 {}
+N 130 -300 200 -300 {}
+N 200 -300 200 0 {}
+N 20 0 100 0 {}
+N 140 0 200 0 {}
+N 200 0 240 0 {}
+N 140 0 140 220 {}
+N 140 280 140 700 {}
+N -320 0 -320 170 {}
+N -320 230 -320 700 {}
+N 280 -120 240 -120 {}
+N 240 -120 240 0 {}
+N 240 0 240 120 {}
+N 240 120 280 120 {}
+N 320 -150 320 -500 {}
+N 320 -90 320 0 {}
+N 320 0 320 90 {}
+N 320 120 320 90 {}
+N 320 150 320 700 {}
+N 320 0 420 0 {}
+N 420 0 420 360 {}
+N 420 360 -200 360 {}
+N 240 -120 240 -250 {}
+N 240 -250 640 -250 {}
+N 640 -250 640 -120 {}
+N 680 -120 640 -120 {}
+N 640 -120 640 0 {}
+N 640 0 640 120 {}
+N 640 120 680 120 {}
+N 720 -90 720 0 {}
+N 720 0 720 90 {}
+N 720 -120 720 -150 {}
+N 720 -150 720 -500 {}
+N 720 120 720 150 {}
+N 720 150 720 700 {}
+N 980 -120 940 -120 {}
+N 940 -120 940 0 {}
+N 940 0 940 120 {}
+N 940 120 980 120 {}
+N 1020 -90 1020 0 {}
+N 1020 0 1020 90 {}
+N 1020 -120 1020 -150 {}
+N 1020 -150 1020 -500 {}
+N 1020 120 1020 150 {}
+N 1020 150 1020 700 {}
+N 720 0 860 0 {}
+N 1280 -120 1240 -120 {}
+N 1240 -120 1240 0 {}
+N 1240 0 1240 120 {}
+N 1240 120 1280 120 {}
+N 1320 -90 1320 0 {}
+N 1320 0 1320 90 {}
+N 1320 -120 1320 -150 {}
+N 1320 -150 1320 -500 {}
+N 1320 120 1320 150 {}
+N 1320 150 1320 700 {}
+N 1020 0 1160 0 {}
+N 1200 0 1240 0 {}
+N 1580 -120 1540 -120 {}
+N 1540 -120 1540 0 {}
+N 1540 0 1540 120 {}
+N 1540 120 1580 120 {}
+N 1620 -90 1620 0 {}
+N 1620 0 1620 90 {}
+N 1620 -120 1620 -150 {}
+N 1620 -150 1620 -500 {}
+N 1620 120 1620 150 {}
+N 1620 150 1620 700 {}
+N 1320 0 1460 0 {}
+N 1620 0 2000 0 {}
+N 420 360 850 360 {}
+N 910 360 1060 360 {}
+N 1140 360 1140 420 {}
+N 1200 0 1200 450 {}
+N 1200 450 1180 450 {}
+N 1140 450 1140 480 {}
+N 1140 480 1140 700 {}
+N -560 -500 20 -500 {}
+N -560 700 -320 700 {}
+N 100 0 140 0 {}
+N 860 0 940 0 {}
+N 1160 0 1200 0 {}
+N 1460 0 1540 0 {}
+N 1060 360 1140 360 {}
+N 1620 -500 2000 -500 {}
+N 1320 -500 1620 -500 {}
+N 1020 -500 1320 -500 {}
+N 320 -500 720 -500 {}
+N 20 -500 320 -500 {}
+N 1620 700 2000 700 {}
+N 1140 700 1320 700 {}
+N 140 700 320 700 {}
+N 20 700 140 700 {}
+N -320 700 20 700 {}
+N 720 -500 1020 -500 {}
+N 1320 700 1620 700 {}
+N 1020 700 1140 700 {}
+N 320 700 720 700 {}
+N 720 700 1020 700 {}
+T {Current comparator} -560 -680 0 0 0.4 0.4 {}
+T {RF holds sense at the trip point of MN2 and MP2 at zero input current,
+so the decision falls on the current zero crossing.} -560 -620 0 0 0.2 0.2 {}
+T {gain 23 to 33 with MN1,
+85 uA at tt} 85 -150 0 0 0.2 0.2 {}
+T {trip point 0.5 to 0.62 V} 85 90 0 0 0.2 0.2 {}
+T {31 kOhm, input about 2.3 kOhm at balance} -180 -350 0 0 0.2 0.2 {}
+T {follower gates} 150 285 0 0 0.2 0.2 {}
+T {input net
+across the block} -305 285 0 0 0.2 0.2 {}
+T {sources the signal current} 385 -150 0 0 0.2 0.2 {}
+T {own well, sinks 93 uA
+with in under 0.71 V} 440 150 0 0 0.2 0.2 {}
+T {half of MP1,
+same trip point} 785 -150 0 0 0.2 0.2 {}
+T {half of MN1} 785 90 0 0 0.2 0.2 {}
+T {logic
+inverter} 1085 -150 0 0 0.2 0.2 {}
+T {logic
+inverter} 1085 90 0 0 0.2 0.2 {}
+T {logic
+inverter} 1385 -150 0 0 0.2 0.2 {}
+T {logic
+inverter} 1385 90 0 0 0.2 0.2 {}
+T {output
+buffer} 1685 -150 0 0 0.2 0.2 {}
+T {output
+buffer} 1685 90 0 0 0.2 0.2 {}
+T {Hysteresis: RH pulls current out of in only after the output has switched,
+so it lowers the release point and leaves the trip point alone.} 460 560 0 0 0.2 0.2 {}
+T {156 kOhm, 3.5 uA at the trip
+voltage against retriggering} 800 390 0 0 0.2 0.2 {}
+T {switch} 1215 440 0 0 0.2 0.2 {}

@@ -22,10 +22,14 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 ## Results
 
-The table below is the whole sign-off run on the schematic, with estimated wire loads, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. No block is drawn yet, so no figure is from an extracted layout. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
+The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
+
+The three runs below were made by `.ci/run` on a clean clone. The channel's run ended FAIL only in its faults check, because the patch of the planted DAC fault no longer applied to the redrawn DAC schematic. The patch was made again after that run and a test now dry-runs every fault patch, and the transient step bench was shortened after it (0.252 p.e. at tt in `signoff sim signoff/readout.toml step --corner tt`). The whole run took 57 minutes on 8 cores, against the 30 that CI aims at, mostly in the mismatch samples of the threshold and DAC benches on the extracted front end.
+
+The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-22 23:11 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic.
+Run: `signoff run signoff/readout.toml`, 2026-12-23 04:40 UTC, verdict FAIL. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,43 +37,73 @@ Run: `signoff run signoff/readout.toml`, 2026-12-22 23:11 UTC, verdict OPEN. Wor
 | Wrong fire decisions of the whole channel from power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias settled after the supply ramp, fast and slow ramps | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Bias reference current after start-up, lowest of both ramps | at least 1 | 6.1457 | uA | ss_cold | 6.1457 | 15.249 | met on the schematic |
-| Regulation-loop phase margin with the SiPM model attached | at least 50 | 58.328 | deg | ff_cold | 58.328 | 66.105 | met on the schematic |
-| Input resistance at 1 MHz | at most 10 | 5.9056 | Ohm | ss_hot | 1.7796 | 5.9056 | met on the schematic |
-| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.1867 | ns | ss_cold | 4.1215 | 9.1867 | met on the schematic |
-| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.1867 | ns | ss_cold | 4.1215 | 9.1867 | missed on the schematic (stretch) |
-| Single-cell 1/e recovery at the comparator input | at most 45 | 28.284 | ns | ss_hot | 19.187 | 28.284 | met on the schematic |
-| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3876 |  | ff_hot | 3.3876 | 5.7952 | missed on the schematic (stretch) |
-| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.3399 | p.e. | tt, sigma of 30 samples | 0.3399 | 0.3399 | met on the schematic |
-| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.24909 | p.e. | tt | 0.24909 | 0.24909 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.032149 | LSB | ss_cold | 0.027274 | 0.032149 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.18873 | LSB | tt sample 5 | 0.026396 | 0.18873 | met on the schematic |
-| Channel and bias power, idle, from a transient | at most 3 | 1.7983 | mW | tt | 1.7983 | 1.7983 | met on the schematic |
+| Regulation-loop phase margin with the SiPM model attached | at least 50 | 58.437 | deg | ff_cold | 58.437 | 65.354 | met on the schematic |
+| Input resistance at 1 MHz | at most 10 | 5.9351 | Ohm | ss_hot | 1.7954 | 5.9351 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.5204 | ns | ss_cold | 4.1635 | 9.5204 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.5204 | ns | ss_cold | 4.1635 | 9.5204 | missed on the schematic (stretch) |
+| Single-cell 1/e recovery at the comparator input | at most 45 | 28.757 | ns | ss_hot | 19.253 | 28.757 | met on the schematic |
+| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3811 |  | ff_hot | 3.3811 | 5.8114 | missed on the schematic (stretch) |
+| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.30875 | p.e. | tt, sigma of 30 samples | 0.30875 | 0.30875 | met on the schematic |
+| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.2515 | p.e. | tt | 0.2515 | 0.2515 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.034234 | LSB | ff_hot | 0.027371 | 0.034234 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20103 | LSB | tt sample 15 | 0.022915 | 0.20103 | met on the schematic |
+| Channel and bias power, idle, from a transient | at most 3 | 1.7997 | mW | tt | 1.7997 | 1.7997 | met on the schematic |
 | Model against transistors, single-photoelectron peak at the comparator input | at most 10 |  | % |  |  |  | not measured |
 | Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
 | Logic outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
-| Threshold offset at code 12 without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.39753 | p.e. | ff_cold | -0.064992 | 0.39753 | met on the schematic |
-| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 41.277 | deg | ff_cold | 41.277 | 65.361 | missed on the schematic |
+| Threshold offset at code 12 without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.18505 | p.e. | ff_cold | 0.063141 | 0.18505 | met on the schematic |
+| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 39.989 | deg | ff_cold | 39.989 | 64.265 | missed on the schematic |
+| Threshold DAC step from the cell amplitudes that fire codes 12 and 16, transient | at least 0.2375, at most 0.2625 | 0.25195 | p.e. | tt | 0.25195 | 0.25195 | met on the schematic |
 | Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 59.32 | deg | ff_cold | 59.32 | 71.02 | met on the schematic |
-| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0823 | V | ss_cold | 1.0519 | 1.0823 | missed on the schematic |
+| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0989 | V | ss_cold | 1.0759 | 1.0989 | missed on the schematic |
+| Input back within 50 mV of its idle level after a 3000-cell event, before the first test cell at 0.2 us | at most 200 | 131.5 | ns | ss_cold | 99.5 | 131.5 | met on the schematic |
 | First single cell detected again after a 3000-cell event | at most 1 | 0.2 | us | tt | 0.2 | 0.2 | met on the schematic |
 | Extra output pulses over five single-cell events with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Single-cell events missed with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Output pulses between events with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Extra output pulses over five single-cell events with input noise, code 12 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 9 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 3 |  | ss_hot | 0 | 3 | missed on the schematic (stretch) |
-| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 57.255 | deg | tt | 57.255 | 60.855 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 9 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 2 |  | tt | 0 | 2 | missed on the schematic (stretch) |
+| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 54.28 | deg | ff_cold | 54.28 | 58.578 | met on the schematic |
 <!-- end of results -->
+
+The drawn input stage alone, `signoff/input_stage.toml`:
+
+<!-- results: made by tools/results_table.py from build/signoff/input_stage -->
+Run: `signoff run signoff/input_stage.toml`, 2026-12-23 03:43 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Baseline-sink current against four input sinks, extracted input stage alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.25838 | p.e. | tt, sigma of 30 samples | 0.25838 | 0.25838 | met |
+| Baseline-sink current against four input sinks without mismatch, extracted input stage alone, every corner | at least -0.1, at most 0.1 | -0.020356 | p.e. | ff_hot | -0.020356 | -0.0072803 | met |
+<!-- end of results -->
+
+The drawn gain mirror alone, `signoff/gain_mirror.toml`:
+
+<!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-23 03:44 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output current against four times the input current, extracted gain mirror alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.23838 | p.e. | tt, sigma of 30 samples | 0.23838 | 0.23838 | met |
+| Output current against four times the input current without mismatch, extracted gain mirror alone, every corner | at least -0.1, at most 0.1 | 0.12554 | p.e. | ff_cold | -0.06909 | 0.12554 | missed |
+<!-- end of results -->
+
+Runs that are too long for CI are make targets, and each writes its record under `doc/`: `make crossings` runs each block's shortest bench at seven crossings of the ranges beyond the sign-off corners (doc/crossings.md), `make mc-split` splits the threshold offset between the sinks and the mirror (doc/mismatch_split.md), and `make pex-max` extracts both drawn blocks with the kit's maximum wiring resistance (doc/max_resistance.md).
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45 and `signoff`, the sign-off tool that the project needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45, Magic, KLayout's Python module (for the layout plots) and `signoff`, the sign-off tool that the project needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
-Run the sign-off of the whole channel (netlists every schematic first):
+Run the sign-off of every configuration (netlists every schematic and draws both layouts first):
 
     make signoff
+
+Draw the input stage and the gain mirror, check them against their schematics and extract them:
+
+    make layout lvs pex
 
 Run the tests of the bench measurements:
 
@@ -83,13 +117,26 @@ Run the tests of the bench measurements:
 |---|---|---|
 | bias | beta multiplier with an rppd resistor and a self-disabling start-up, 10 uA to each block | vdd vss iref_reg iref_in iref_mir iref_dac |
 | regulator | folded-cascode OTA with a PMOS input pair and an Rz-Cc lead network, drives the common-gate gate | vdd vss sense vref gate iref |
-| input_stage | common-gate NMOS, 100 uA input sink, 400 uA baseline sink with a regulated cascode, overflow path | vdd vss in gate drain base iref |
+| input_stage | common-gate NMOS, 100 uA input sink, 400 uA baseline sink with a regulated cascode, overflow path, Kelvin sense line from the pad | vdd vss in sense gate drain base iref |
 | gain_mirror | low-voltage cascode PMOS mirror 1:4 from five equal units | vdd vss in out iref |
 | threshold_dac | vref across rppd as the reference, six binary-weighted PMOS sources steered by their own inverters, 8-LSB pedestal sink | vdd vss vref thr0 .. thr5 out iref |
 | comparator | Traff current comparator with a shunt resistor for a defined input resistance, about 3.5 uA of hysteresis while the output is high, buffer | vdd vss in out |
 
-The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel and `spice/readout.spice` adds the bias. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
+The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
-The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
+The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak of 9.96 uA). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
+
+## Layout
+
+The input stage and the gain mirror are drawn by short Magic scripts in `layout/` on the kit's device generators. `make layout` writes their GDS into `build/layout/`, and `tools/layout_png.py` draws the plots below.
+
+| cell | size | matching |
+|---|---|---|
+| input_stage | 109.5 x 91.4 um | five sink units in one row, input sink in the middle, dummies at both ends, each source on its own Metal5 strap of equal resistance to one vss point |
+| gain_mirror | 57.7 x 29.0 um | five units in the order 1 2 0 3 4 with their cascodes below them, dummies at both ends, an equal via stack from each source to the vdd bus |
+
+![input stage](doc/input_stage_layout.png)
+
+![gain mirror](doc/gain_mirror_layout.png)
 
 The design review of the plan is in `doc/design_review.rst` and the failures met while designing are in `doc/failures.md`.

@@ -15,7 +15,34 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **Threshold sigma of 0.42 p.e. at tt.** With 48 um2 sink units, a 1.6 um2 input pair in the cascode amplifier and 30 um2 mirror units (cut for the rise), the offset sigma over 30 samples reached 0.42 p.e. against the 0.5 limit. The sink units were grown to 95 um2 at the same overdrive (68u/1.4u) and the amplifier's input pair to 6.4 um2, which gives 0.34 p.e.
 
+**Mean threshold of +0.40 p.e. at both fast corners.** The threshold bench divided the trip current by a photoelectron taken once from the typical pulse run (2.508 uA). At ff the DAC's reference resistor is low (bcs) and the single-cell peak is higher, so the constant no longer was a photoelectron there. The bench now measures the single-cell peak at the comparator input and the DC gain from the input in the same deck, and the mean reads +0.04 (ss_cold) to +0.16 p.e. (ff_cold) on the schematic (`signoff sim signoff/readout.toml threshold --samples 0` at each corner). The remaining +0.14 p.e. at tt is the same in the transient step bench, where code 12 fires at 1.14 cells.
+
+**Phase margin without a detector, 41 degrees at ff_cold.** A fourth attempt swept the regulator's lead network at ff_cold (scratch copies of the regulator netlist, loop and pulse benches at ff_cold and ss_cold):
+- Output capacitor from 0.21 to 0.6 pF: 41.4 to 42.8 degrees, with the margin with the detector falling from 58 to 56 degrees.
+- Rz from 2.1 to 1.6 kOhm and Cc from 1.35 to 1.54 pF: 50.3 to 51.2 degrees without a detector and 58 to 60 degrees with it, but the single-cell rise at ss_cold grows from 9.2 to 10.0 ns on the schematic, which leaves nothing for the extracted wiring.
+- 1 to 2 pF of on-chip capacitance at the input: 34 and 31 degrees, worse, because the input pole moves down into the crossing.
+
+The rise row is binding and the margin without a detector is the project's own design target, so the Rz-Cc network was kept as it is, and the row stays listed with its best figure.
+
+**Input spike of about 1.06 V in a 3000-cell event.** The fired cells' quench capacitors pass about 26 pC within the 250 ps avalanche edge, and at that speed the input sees only the detector's own high-frequency capacitance (about 36 pF), so the input jumps by about 0.73 V before any circuit can respond. Three attempts at ss_cold (overload bench on scratch netlists) show how far the row is out of reach:
+1. Overflow NMOS four times wider (128 um): 1.082 V, unchanged, because the spike is over before the follower turns it on. The input settles within 50 mV in 96 ns instead of 125 ns.
+2. 10 pF of MIM capacitance on the input: 0.99 V.
+3. 48 pF of MIM capacitance on the input (180 x 180 um): 0.76 V, and the first single cell is seen only 0.5 us after the event.
+
+Holding 0.6 V would need about 80 pF on the input, which costs area, noise and the loop's stability. The design is unchanged, the row stays unmet with its best figure (1.08 V at ss_cold), and the new row overload_settle holds what the front end controls: the input is back within 50 mV of its idle level 97 to 125 ns after the event, before the first test cell at 0.2 us.
+
 **Retriggering at 0.5 p.e. at the fast corners.** With 2 uA of hysteresis the retrigger bench saw one extra output pulse over five single-cell events at ff_cold and at ff_hot, where the node noise is highest. The hysteresis resistor was shortened from 250 to 156 kOhm, for about 3.5 uA, and the extra pulses are gone at both corners.
+
+## Input stage
+
+**Sense line tapped at the common-gate source.** The regulator's sense rppd (XRSENSE) was redrawn in a copy of the layout with its `in` end strapped on Metal3 to the common-gate source bar, with the old tap removed and the `in` label left where the SiPM lands. DRC and LVS passed, and the rin bench was run on the rc extraction of both layouts with `signoff sim signoff/readout.toml rin --corner tt,ss_hot -j 2 --samples 0`.
+
+| Sense tap | Input resistance at tt | Input resistance at ss_hot |
+| --- | --- | --- |
+| At the `in` label | 3.019 Ohm | 5.935 Ohm |
+| At the common-gate source | 3.156 Ohm | 6.102 Ohm |
+
+With the tap at the common-gate source, the wiring from the pad to that source lies outside the regulation loop and adds 0.14 Ohm at tt and 0.17 Ohm at ss_hot in series with the input. The tap stays at the `in` label, because there the loop holds the voltage at the point where the detector's current enters.
 
 ## Threshold DAC
 
@@ -40,6 +67,10 @@ Each entry is a failure met while the channel was designed, with its cause and t
 ## Benches
 
 **Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
+
+**DAC bench timed out on the extracted front end.** With the input stage and the gain mirror extracted with resistance, each of the 64 operating points of the DAC bench started from zero, failed its 400 Newton iterations and finished only by gmin stepping. A sample took up to 13 CPU minutes, the typical run passed the bench's 20 minutes, and six of the seven crossings gave no figure. The bench now drives the six bit drivers from one code voltage and sweeps it with `.dc` from 0 to 63, so each code starts from the solution of the one before (about 3 CPU minutes a corner, transient included, with the same step and DNL at tt: 0.2515 p.e. and 0.028 LSB).
+
+**Transient step bench close to its time-out.** On the extracted front end each 110 ns trial of the step bench took about 2 minutes, and the 18 trials at two codes took over 40 minutes in the CI run of a clean clone. Each trial now runs 60 ns with the pulse at 20 ns, and the two runs that checked the window's ends were dropped, because the halving itself shows whether the comparator both fired and stayed quiet inside the window.
 
 **A DNL of 104 LSB at ss_cold.** The operating point of code 50 at ss_cold did not converge in 100 iterations, and ngspice's fallback returned -139 uA instead of 95 uA. The DAC bench now allows 400 iterations (itl1), and every code converges.
 
