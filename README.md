@@ -24,12 +24,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone. The channel's run ended FAIL only in its faults check, because the patch of the planted DAC fault no longer applied to the redrawn DAC schematic. The patch was made again after that run and a test now dry-runs every fault patch, and the transient step bench was shortened after it (0.252 p.e. at tt in `signoff sim signoff/readout.toml step --corner tt`). The whole run took 57 minutes on 8 cores, against the 30 that CI aims at, mostly in the mismatch samples of the threshold and DAC benches on the extracted front end.
+The three runs below were made by `.ci/run` on a clean clone with an empty HOME, which passed (the channel OPEN, the input stage PASS, the gain mirror OPEN, every miss listed in `signoff/pending`). The whole CI took 42 minutes on 8 cores, against the 30 that CI aims at, mostly in the 35 runs each of the threshold and DAC benches (30 mismatch samples and five corners) on the extracted front end and in the retrigger transients. Summed over their runs, the run folders of that CI read dac 4374 s (35 runs), retrigger 3222 s (5), threshold 2560 s (35), channel 1683 s (5), pulse 1100 s (5), overload 1076 s (5), step 585 s (1) and every other bench under 250 s.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-23 04:40 UTC, verdict FAIL. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-23 06:34 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-23 04:40 UTC, verdict FAIL. Wor
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-23 03:43 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-23 05:55 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Run: `signoff run signoff/input_stage.toml`, 2026-12-23 03:43 UTC, verdict PASS.
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-23 03:44 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-23 05:55 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
