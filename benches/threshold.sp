@@ -10,17 +10,17 @@
 * DC gain from the input to the comparator input. Code 12 then asks for
 * 1 p.e. above the code-8 pedestal.
 vdd vdd 0 {vdd}
-xsipm in cathode sipm nf=1 t0=100n
+xsipm in cathode sipm nf=1 t0=20n
 iinject 0 in 0
 
 .control
 save v(out) v(vdd) i(vprobe)
 
 * single-cell peak of the current into the comparator
-tran 0.02n 250n 0 0.2n
+tran 0.02n 70n 0 0.2n
 let probe = i(vprobe)
-meas tran baseline_a avg probe from=80n to=99n
-meas tran lowest_a min probe from=100n to=200n
+meas tran baseline_a avg probe from=10n to=19n
+meas tran lowest_a min probe from=20n to=70n
 let peak_a = baseline_a - lowest_a
 set peak = "$&peak_a"
 

@@ -14,7 +14,7 @@ vthr2 thr2 0 0
 vthr3 thr3 0 1.2
 iinject 0 in 0
 rin in 0 1
-idip 0 dip pwl(0 0 110n 0 115n {peak} 140n 0)
+idip 0 dip pwl(0 0 30n 0 35n {peak} 60n 0)
 rdip dip 0 1
 vprobe p 0 0
 bprobe 0 p i=20u + {gain} * (-v(in)) - v(dip)
