@@ -24,7 +24,7 @@ First review
      - Threshold offset at tt: 10 um2 sink units give 0.55 to 0.6 p.e. sigma against 0.5.
      - serious
      - NMOS sink units of 95 um2 and PMOS mirror units of 30 um2 (cut from 40 um2 for the rise at ss_cold).
-     - ``make mc`` and the row threshold_offset (30 samples at tt), met on the schematic. The runs with mismatch only in the sinks and only in the mirror are not made yet and stand in signoff/pending.
+     - ``make mc`` and the row threshold_offset (30 samples at tt), met with the front end extracted. ``make mc-split`` ran the same samples with mismatch only in the sinks (0.26 p.e.) and only in the mirror (0.26 p.e.) on the schematics, recorded in doc/mismatch_split.md.
    * - R2
      - Baseline sink drain at the comparator node and input sink drain at 0.3 V: the Early effect moves the mean threshold by 0.6 to 2.4 p.e.
      - serious
@@ -59,7 +59,7 @@ First review
      - With no detector the loop crosses near 0.75 GHz with 18 to 47 degrees of margin.
      - serious
      - Regulator gain rolled off by the output capacitor and the Rz-Cc lead network.
-     - Loop bench, row phase_margin_no_detector (at least 45 degrees) at every corner.
+     - Loop bench, row phase_margin_no_detector (at least 45 degrees) at every corner. Missed at ff_cold (40 degrees) after four recorded attempts in doc/failures.md, and listed in signoff/pending.
    * - R9
      - Without hysteresis, noise on the pulse tail retriggers the comparator.
      - serious
@@ -74,12 +74,12 @@ First review
      - CI time of the first plan came to 23 to 29 minutes before layout and flow.
      - minor
      - Threshold by a .dc sweep, DAC codes by operating points, faults on short benches.
-     - Each bench's wall time in the CI log.
+     - Each bench's wall time in the CI log. With layout and extraction the whole CI took 42 minutes on a clean clone, and the bench times are in the README; the threshold bench's single-cell window was then cut from 250 to 70 ns.
    * - R12
      - The common-gate gate reaches 0.79 V at ss_cold, leaving 60 mV to the regulator's swing.
      - minor
      - Headroom table updated; the common gate is wide, so its gate stays at 0.74 V at ss_cold.
-     - Rin and loop benches at ss_cold; the crossing runs are not made yet and stand in signoff/pending.
+     - Rin and loop benches at ss_cold, and ``make crossings`` at ss, -40 C and both supplies (doc/crossings.md).
 
 Second review
 -------------
@@ -107,7 +107,7 @@ Second review
      - The photoelectron was measured ahead of the node pole, so the real step would be 0.28 p.e.
      - serious
      - The pulse and DAC benches measure the current that enters the comparator, after the node capacitance, at a code near the working point, and the LSB is sized from that peak.
-     - Rows dac_step and rise_time. The confirmation in transient (scaling a cell pulse until the output fires at two codes) is not made yet and stands in signoff/pending.
+     - Rows dac_step and rise_time, and the row dac_step_transient at tt, which scales a cell pulse until the output fires at codes 12 and 16.
    * - S4
      - No bench shows the stability of the DAC's voltage-to-current loop.
      - serious
