@@ -19,7 +19,7 @@ PROCESS := $(firstword $(subst _, ,$(CORNER)))
 SIGNOFF_CORNER := $(if $(filter ss,$(PROCESS)),ss_cold,$(if $(filter ff,$(PROCESS)),ff_hot,tt))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: help netlist layout lvs pex pex-max sim bench mc mc-split crossings test signoff clean
+.PHONY: help netlist layout lvs pex pex-max sim bench mc mc-split crossings test signoff datasheet clean
 
 help:
 	@echo "make netlist                 netlist every xschem cell into $(NETLIST_DIR)"
@@ -33,6 +33,7 @@ help:
 	@echo "make crossings               shortest benches at the crossings of the ranges, into doc/crossings.md"
 	@echo "make test                    unit tests of the bench measurements and the netlists"
 	@echo "make signoff                 the whole sign-off run; only SIGNOFF PASS is signed off"
+	@echo "make datasheet [RUNS=DIR..]  doc/datasheet.md and its plots from the runs in RUNS (build/signoff)"
 	@echo "make clean                   remove build/"
 
 netlist: $(BLOCKS:%=$(NETLIST_DIR)/%.spice)
@@ -124,6 +125,14 @@ signoff: netlist layout
 	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Write the datasheet from the last whole run, or from the runs in RUNS; add
+# DATASHEET_OPTIONS=--without-model while the model package is not built
+RUNS ?= build/signoff
+DATASHEET_OPTIONS ?=
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUNS:%=--run %) $(DATASHEET_OPTIONS)
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@
 * times slower. Code 14 (1.5 p.e.) stands during the single-cell pulse, where
 * the comparator stays quiet with its input near the working point.
 vdd vdd 0 {vdd}
-xsipm in cathode sipm nf=1 t0=100n
+xsipm in cathode sipm nf=1 t0=20n
 vcode code 0 14
 bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
@@ -28,10 +28,10 @@ rthr5 thr5_source thr5 1k
 save v(out) v(vdd) i(vprobe)
 
 * single-cell peak of the current into the comparator
-tran 0.02n 250n 0 0.2n
+tran 0.02n 70n 0 0.2n
 let probe = i(vprobe)
-meas tran baseline_a avg probe from=80n to=99n
-meas tran lowest_a min probe from=100n to=200n
+meas tran baseline_a avg probe from=10n to=19n
+meas tran lowest_a min probe from=20n to=70n
 let peak_ua = (baseline_a - lowest_a) * 1e6
 echo "peak_ua = $&peak_ua"
 set peak = "$&peak_ua"
@@ -59,5 +59,10 @@ else
   echo "dnl_lsb = $&dnl_lsb"
   echo "step_pe = $&step_pe"
 end
+
+* Write the code sweep for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata dac_codes.txt current
 .endc
 .end

@@ -41,9 +41,15 @@ foreach attached 1 0
     echo "gain_10k_db = $&gain_db"
     echo "pm_deg = $&pm"
     echo "ugf_mhz = $&ugf_mhz"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_detector.txt magnitude phase
   else
     echo "pm_nodet_deg = $&pm"
     echo "ugf_nodet_mhz = $&ugf_mhz"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_pad.txt magnitude phase
   end
 end
 

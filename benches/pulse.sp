@@ -62,5 +62,15 @@ end
 meas tran out_max max v(out) from=150n to=550n
 let fired = out_max gt 0.5
 echo "fired = $&fired"
+
+* Write the pulse for the datasheet on a 0.25 ns grid
+set source = $curplot
+setplot new
+let time = 290e-9 + 0.25e-9 * vector(441)
+setscale time
+let current_a = interpolate({$source}.signal)
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_wave.txt current_a
 .endc
 .end

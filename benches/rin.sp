@@ -19,5 +19,13 @@ echo "gate_v = $&gate_v"
 ac lin 1 1meg 1meg
 let rin_ohm = mag(v(in))
 echo "rin_ohm = $&rin_ohm"
+
+* Sweep the impedance for the datasheet
+ac dec 20 10k 1g
+let impedance_ohm = mag(v(in))
+let impedance_deg = 180 / pi * cph(v(in))
+set wr_singlescale
+set wr_vecnames
+wrdata rin_sweep.txt impedance_ohm impedance_deg
 .endc
 .end

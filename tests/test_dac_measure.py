@@ -18,7 +18,7 @@ vcode code 0 14
 {bits}
 {resistors}
 vprobe node 0 0
-isignal node 0 pwl(0 0 110n 0 115n {pulse} 160n 0)
+isignal node 0 pwl(0 0 30n 0 35n {pulse} 60n 0)
 vvdd vdd 0 {VDD}
 vout out 0 0
 """

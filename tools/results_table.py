@@ -11,20 +11,33 @@ MARKER = re.compile(r"<!-- results: made by tools/results_table.py from build/si
                     r"<!-- end of results -->", re.S)
 
 
-def table(name):
-    """The spec table of one configuration's run, headed by the run that made it."""
-    run = ROOT / "build" / "signoff" / name
-    report = json.loads((run / "report.json").read_text())
+TABLE_NOTE = ("Worst is the worst corner or sample, Where names it, and the status says whether the "
+              "figure comes from the schematic or the extracted layout.")
+
+
+def spec_table(run):
+    """The rows of spec/table.md in a run folder, checked for the table's header."""
     rows = (run / "spec" / "table.md").read_text().strip()
     if not rows.startswith("| Row |"):
         raise SystemExit(f"unexpected table in {run / 'spec' / 'table.md'}")
+    return rows
+
+
+def whole_run(run):
+    """Report, spec table and time of a whole sign-off run folder."""
+    report = json.loads((run / "report.json").read_text())
+    rows = spec_table(run)
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
-    verdict = report.get("verdict")
-    if not verdict:
+    if not report.get("verdict"):
         raise SystemExit(f"{run / 'report.json'} has no verdict")
-    return (f"Run: `signoff run signoff/{name}.toml`, {stamp:%Y-%m-%d %H:%M} UTC, verdict {verdict}. "
-            "Worst is the worst corner or sample, Where names it, and the status says whether the "
-            "figure comes from the schematic or the extracted layout.\n\n" + rows)
+    return report, rows, stamp
+
+
+def table(name):
+    """The spec table of one configuration's run, headed by the run that made it."""
+    report, rows, stamp = whole_run(ROOT / "build" / "signoff" / name)
+    return (f"Run: `signoff run signoff/{name}.toml`, {stamp:%Y-%m-%d %H:%M} UTC, verdict {report['verdict']}. "
+            f"{TABLE_NOTE}\n\n" + rows)
 
 
 def main():

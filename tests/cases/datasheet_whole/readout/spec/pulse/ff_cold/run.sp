@@ -1,0 +1,4 @@
+* run at ff_cold
+.param cells=1
+xsipm in cathode sipm nf={cells} n=3600 t0=300n amp=1
+.end
