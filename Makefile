@@ -31,6 +31,9 @@ help:
 	@echo "make mc                      threshold offset over 30 fixed-seed mismatch samples at tt"
 	@echo "make mc-split                threshold offset with mismatch only in the sinks, then only in the mirror"
 	@echo "make crossings               shortest benches at the crossings of the ranges, into doc/crossings.md"
+	@echo "make model-corners           model bench at the five corners, corner files into gon_sipm_readout/corners"
+	@echo "make logic                   controller RTL: self-checking Icarus bench and reset test"
+	@echo "make flow                    controller through the stock OpenROAD flow: slacks, routing violations"
 	@echo "make test                    unit tests of the bench measurements and the netlists"
 	@echo "make signoff                 the whole sign-off run; only SIGNOFF PASS is signed off"
 	@echo "make datasheet [RUNS=DIR..]  doc/datasheet.md and its plots from the runs in RUNS (build/signoff)"
@@ -110,6 +113,33 @@ mc-split: netlist
 
 crossings: netlist layout
 	$(PYTHON) tools/sweep.py crossings
+
+# Run the model bench at every corner, two at a time, and copy its corner
+# files into the package. A corner that misses model_agreement still writes
+# its file, so the check is that every file is there.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+MODEL_DIR := build/model
+
+.PHONY: model-corners
+model-corners: netlist layout
+	@mkdir -p $(MODEL_DIR)
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P 2 -I CORNER sh -c 'rm -rf $(MODEL_DIR)/CORNER; \
+	  signoff sim $(CONFIG) model --corner CORNER --samples 0 --out $(MODEL_DIR)/CORNER > $(MODEL_DIR)/CORNER.log 2>&1; \
+	  grep -E "^(model|row model_agreement)" $(MODEL_DIR)/CORNER.log || true'
+	@for corner in $(MODEL_CORNERS); do \
+	  file=$(MODEL_DIR)/$$corner/spec/model/$$corner/model_corner.toml; \
+	  test -s $$file || { echo "no corner file from the model bench at $$corner; see $(MODEL_DIR)/$$corner.log"; exit 1; }; \
+	  cp $$file gon_sipm_readout/corners/$$corner.toml && echo "copied gon_sipm_readout/corners/$$corner.toml"; \
+	done
+
+# Simulate the channel controller, and take it through the stock flow
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --out build/logic/run
+
+flow:
+	signoff sim $(CONFIG) flow --out build/flow/run
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,9 @@
 * Channel function from power-up
 
 .include benches/fixture.spice
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt at every node lets the first cell pulse through at ss, 85 C,
+* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses at vref
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 2u {vdd})

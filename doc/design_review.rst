@@ -43,8 +43,8 @@ First review
    * - R5
      - A model tau_out from the input share alone leaves out the mirror pole.
      - serious
-     - tau_out is to be fitted to the step response of input stage and mirror together.
-     - Not built yet: the model and its bench stand in signoff/pending.
+     - tau_out is taken from the step response of input stage and mirror together, loaded by the node: the one pole that gives the single-cell peak which the measured step response gives.
+     - Model bench at every corner, row model_agreement (worst 4.5% at ff_cold in ``make model-corners``); the pytest case test_two_poles_reduce_to_one holds the extraction within 2% for two known poles. The one pole does not reproduce the rise, which stands in signoff/pending.
    * - R6
      - The bias had no output for the mirror's cascode bias, and the comparator had no reference port.
      - minor
@@ -59,7 +59,7 @@ First review
      - With no detector the loop crosses near 0.75 GHz with 18 to 47 degrees of margin.
      - serious
      - Regulator gain rolled off by the output capacitor and the Rz-Cc lead network.
-     - Loop bench, row phase_margin_no_detector (at least 45 degrees) at every corner. Missed at ff_cold (40 degrees) after four recorded attempts in doc/failures.md, and listed in signoff/pending.
+     - Loop bench, row phase_margin_no_detector (at least 45 degrees) at every corner. Missed at ff_cold (40 degrees) after four recorded attempts in doc/failures.md, and listed in signoff/pending. The controller has an enable bit, but no analog block powers down on it yet, which is listed there too.
    * - R9
      - Without hysteresis, noise on the pulse tail retriggers the comparator.
      - serious

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
@@ -61,7 +62,9 @@ def budget():
     command = [sys.executable, "-m", f"{PACKAGE}.model", "budget"]
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [environment.get("PYTHONPATH"), str(ROOT)]))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    # Run outside the project root, where python -m would put the root ahead of PYTHONPATH
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise DatasheetError(f"python -m {PACKAGE}.model budget failed (exit {result.returncode}): "
                              f"{(result.stderr or result.stdout).strip()[-400:]}")

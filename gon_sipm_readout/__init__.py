@@ -1,0 +1,1 @@
+"""SiPM timing readout channel"""

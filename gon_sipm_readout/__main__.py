@@ -1,0 +1,7 @@
+"""Model command line"""
+
+import sys
+
+from .model import main
+
+sys.exit(main())

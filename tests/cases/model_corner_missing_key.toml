@@ -1,0 +1,8 @@
+# Test corner without its front-end pole
+corner = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+rin_ohm = 3.0
+cin_pf = 0.4
+gain = 4.0

@@ -95,7 +95,7 @@ Runs that are too long for CI are make targets, and each writes its record under
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45, Magic, KLayout's Python module (for the layout plots) and `signoff`, the sign-off tool that the project needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45, Magic, Netgen, KLayout's Python module (for the layout plots), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy, SciPy and Matplotlib (`/usr/bin/python3` here) and `signoff`, the sign-off tool that the project needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
 Run the sign-off of every configuration (netlists every schematic and draws both layouts first):
 
@@ -109,7 +109,16 @@ Run the tests of the bench measurements:
 
     make test
 
-`bash .ci/run` installs the Debian packages that the tests use and runs both. `make help` lists the other targets. `make bench CORNER=ss VDD=1.08 TEMP=-40 CELLS=1` runs the whole channel on transistors at one process, supply and temperature, first the function bench and then the pulse of CELLS fired cells, and `make mc` runs the threshold over 30 mismatch samples.
+Predict the pulse at the comparator input from the model of the loaded SiPM, and print the threshold error budget:
+
+    /usr/bin/python3 -m gon_sipm_readout.model pulse --cells 4 --corner ff --temp 85 [--csv FILE] [--png FILE]
+    /usr/bin/python3 -m gon_sipm_readout.model budget
+
+Write the datasheet from the last whole sign-off run:
+
+    make datasheet
+
+`bash .ci/run` installs the Debian packages that the tests and plots use, then runs the tests, the sign-off of every configuration and the datasheet. `make help` lists the other targets. `make bench CORNER=ss VDD=1.08 TEMP=-40 CELLS=1` runs the whole channel on transistors at one process, supply and temperature, first the function bench and then the pulse of CELLS fired cells, and `make mc` runs the threshold over 30 mismatch samples. `make model-corners` refreshes the model's corner files from the model bench at the five corners, `make logic` runs the controller's Icarus benches and `make flow` takes the controller through the stock OpenROAD flow.
 
 ## Design
 
@@ -125,6 +134,45 @@ Run the tests of the bench measurements:
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
 The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak of 9.96 uA). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
+
+## Model
+
+`gon_sipm_readout/model.py` is the closed-form response of the loaded SiPM after D. Marano et al., "New Improved Model and Accurate Analytical Response of SiPMs Coupled to Read-Out Electronics" (sections on the transfer function and the current response), with the front end as one pole: F(s) = G (1 + s tau_z) / ((1 + s tau_p1)(1 + s tau_p2)(1 + s tau_out)), where tau_p1 = Rq (Cd + Cq) + Rin (Cin + N Cd). The corner files in `gon_sipm_readout/corners/` hold Rin, Cin, G and tau_out of each corner. The model bench (`benches/model/corner.py`) writes them from block simulations at that corner: an AC run for Rin and Cin, and a current step into the input with the dark detector attached, whose settled ratio is G. tau_out is the one pole for which the model gives the single-cell peak that the measured step response gives for the cell's own current. The same bench runs the pulse bench again and prints the model's peak error (row model_agreement).
+
+The one-pole front end passes the fast charge through Cq at once, so the model's peak and area match the transistors but its rise does not (0.2 to 0.3 ns against 4.2 to 9.5 ns), and it is linear in the number of fired cells. Use the pulse bench for the rise and recovery. `budget` reads the committed record `gon_sipm_readout/signoff_record.csv` of a whole sign-off run, which names that run, or a run folder given with `--run`.
+
+## Channel controller
+
+`rtl/channel_ctrl.sv` is the digital part of the channel. It holds the threshold code, enable and trigger mask in a configuration register written over a serial port, counts the comparator's fires for the offset-trim search, and passes the comparator output to the chip's trigger. It runs on a 40 MHz reference clock, the rate at which a PET readout chip distributes its TDC reference and runs its configuration bus. Each comparator edge is caught by a three-bit Gray counter that the comparator clocks itself, so pulses shorter than a clock period and two pulses within one period are counted. The serial frames, the read sequence and the benches are described in `doc/controller.md`.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 40 MHz reference clock, whose rising edge clocks every register except the edge counter |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released through two flip-flops on clk |
+| sen | input | 1 | serial frame enable, one line for each channel |
+| sdi | input | 1 | serial data in, sampled on the rising edge of clk while sen is high |
+| sdo | output | 1 | serial data out, driven low while sen is low so that the chip can OR the eight sdo lines |
+| comp | input | 1 | comparator output, asynchronous, high while the signal exceeds the threshold |
+| thr | output | 6 | threshold code to the DAC, thr[5:0] |
+| enable | output | 1 | channel enable, not used by any analog block yet |
+| hit | output | 1 | comp gated by enable and by the mask, combinational, for the chip's trigger |
+
+The configuration register resets to the highest threshold, disabled and masked:
+
+| Bits | Name | Reset | Function |
+|---|---|---|---|
+| 7 | mask | 1 | removes the channel from the hit output (the channel is still counted) |
+| 6 | enable | 0 | counts comparator edges while set, and drives the enable output |
+| 5:0 | thr | 63 | threshold code (code 8 is zero threshold, and each code above it adds 0.25 p.e.) |
+
+A read command loads the readout register, which is shifted out on sdo:
+
+| Bits | Content |
+|---|---|
+| 23:16 | configuration register, as in the table above |
+| 15:0 | hit count, saturating at 65535 |
+
+The enable bit reaches no analog block yet, because the bias, regulator, DAC and comparator have no power-down input. A disabled channel still draws its full current, and this stands in `signoff/pending`.
 
 ## Layout
 

@@ -66,6 +66,8 @@ With the tap at the common-gate source, the wiring from the pad to that source l
 
 ## Benches
 
+**Channel bench stopped at two crossings.** At ss, 85 C, 1.32 V and at ff, 85 C, 1.08 V the channel bench stopped with 'timestep too small' at node vref, 0.67 ns into the first cell pulse (20 us) and into the sixth (25.5 us). The same circuit run only to 20.3 us passed the first pulse, which points to the step control and not to the circuit. A shunt of 1 TOhm at every node (`rshunt=1e12`, about 1 pA at the supply) lets both crossings through with no error and no change at ss_cold (262 s instead of 322 s); a maximum step of 1 ns instead of 2 ns also passed but took 60% longer, so the shunt was kept.
+
 **Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
 
 **DAC bench timed out on the extracted front end.** With the input stage and the gain mirror extracted with resistance, each of the 64 operating points of the DAC bench started from zero, failed its 400 Newton iterations and finished only by gmin stepping. A sample took up to 13 CPU minutes, the typical run passed the bench's 20 minutes, and six of the seven crossings gave no figure. The bench now drives the six bit drivers from one code voltage and sweeps it with `.dc` from 0 to 63, so each code starts from the solution of the one before (about 3 CPU minutes a corner, transient included, with the same step and DNL at tt: 0.2515 p.e. and 0.028 LSB).
@@ -87,3 +89,9 @@ With the tap at the common-gate source, the wiring from the pad to that source l
 **A measurement that printed a figure without its input.** With the comparator probe missing, the DAC bench still printed a DNL of 0, because a failed assignment left stale values. The bench now counts the operating points it really took and prints figures only from all 64.
 
 **Inverted output passed the edge count.** An output that idles high and pulses low has rising edges in the same windows. The channel bench now also counts an output that is already high just before a pulse as an error.
+
+## Channel controller
+
+**Detailed route stalled at the clock pin.** With the stock core margin of the flow, one Metal3 spacing violation between the clk pin at the die edge and the VDD ring kept the detailed router busy for about 4 minutes. A core margin of 25 um moves the pins clear, and the route finishes in 1 min 15 s with no violation.
+
+**Co-simulation bench too slow.** With the XSPICE bridges and the d_cosim instance in the deck, ngspice cut trtol to 1, and the whole-channel run took 8 min 39 s at tt. The deck sets `xtrtol=7`, and its schedule was shortened from 6.6 to 5.1 us, which brings it to about 4 minutes with the same counts.
