@@ -18,7 +18,7 @@ import results_table  # noqa: E402
 
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "RTL or routed controller"}
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
