@@ -416,7 +416,11 @@ def model_section(model):
         return ["The model package gon_sipm_readout was not available when this datasheet was written "
                 "(`--without-model`), so its figures and the model curves of the pulse plot are missing.", ""]
     lines = ["The model is the closed-form response of the loaded SiPM with the front end as one pole, with its "
-             "parameters taken from block simulations at each corner. `python -m gon_sipm_readout.model budget` "
+             "parameters taken from block simulations at each corner. Its one pole is fitted to the single-cell "
+             "peak, so the model gives the peak and the area of a pulse, but it passes the fast charge through Cq "
+             "at once and peaks within the first nanoseconds. Take the rise and the recovery from the pulse bench "
+             "(the table under Single-cell pulse). The model is linear in the fired cells, so its nonlinearity "
+             "term below is zero by construction. `python -m gon_sipm_readout.model budget` "
              "prints these figures:", "", "| Figure | Value | Unit |", "|---|---|---|"]
     for label, value, unit in datasheet_model.budget():
         lines.append(f"| {label} | {value:.4g} | {unit} |")

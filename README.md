@@ -24,12 +24,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone with an empty HOME, which passed (the channel OPEN, the input stage PASS, the gain mirror OPEN, every miss listed in `signoff/pending`). The whole CI took 42 minutes on 8 cores, against the 30 that CI aims at, mostly in the 35 runs each of the threshold and DAC benches (30 mismatch samples and five corners) on the extracted front end and in the retrigger transients. Summed over their runs, the run folders of that CI read dac 4374 s (35 runs), retrigger 3222 s (5), threshold 2560 s (35), channel 1683 s (5), pulse 1100 s (5), overload 1076 s (5), step 585 s (1) and every other bench under 250 s.
+The three runs below were made by `.ci/run` on a clean clone with an empty HOME, which passed (the channel OPEN, the input stage PASS, the gain mirror OPEN, every miss listed in `signoff/pending`) and then wrote the datasheet. The whole CI took 36 minutes on 8 cores, against the 30 that CI aims at. Summed over their runs, the run folders of that CI read dac 2859 s (35 runs), retrigger 2669 s (5), threshold 1723 s (35), model 1360 s (5), channel 1214 s (5), overload 1047 s (5), pulse 894 s (5), step 419 s (1), cosim 216 s (1) and every other bench under 200 s. The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-23 06:34 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-23 09:14 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,12 +48,12 @@ Run: `signoff run signoff/readout.toml`, 2026-12-23 06:34 UTC, verdict OPEN. Wor
 | Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.034234 | LSB | ff_hot | 0.027371 | 0.034234 | met on the schematic |
 | Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20103 | LSB | tt sample 15 | 0.022915 | 0.20103 | met on the schematic |
 | Channel and bias power, idle, from a transient | at most 3 | 1.7997 | mW | tt | 1.7997 | 1.7997 | met on the schematic |
-| Model against transistors, single-photoelectron peak at the comparator input | at most 10 |  | % |  |  |  | not measured |
-| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
-| Logic outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.4613 | % | ff_cold | 0.41619 | 4.4613 | met on the schematic |
+| Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Logic outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.4843 | ns | tt | 1.4843 | 1.4843 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met |
+| Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Threshold offset at code 12 without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.18505 | p.e. | ff_cold | 0.063141 | 0.18505 | met on the schematic |
 | Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 39.989 | deg | ff_cold | 39.989 | 64.265 | missed on the schematic |
 | Threshold DAC step from the cell amplitudes that fire codes 12 and 16, transient | at least 0.2375, at most 0.2625 | 0.25195 | p.e. | tt | 0.25195 | 0.25195 | met on the schematic |
@@ -67,12 +67,13 @@ Run: `signoff run signoff/readout.toml`, 2026-12-23 06:34 UTC, verdict OPEN. Wor
 | Extra output pulses over five single-cell events with input noise, code 12 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Extra output pulses over five single-cell events with input noise, code 9 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 2 |  | tt | 0 | 2 | missed on the schematic (stretch) |
 | Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 54.28 | deg | ff_cold | 54.28 | 58.578 | met on the schematic |
+| Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-23 05:55 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-23 08:40 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +84,7 @@ Run: `signoff run signoff/input_stage.toml`, 2026-12-23 05:55 UTC, verdict PASS.
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-23 05:55 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-23 08:40 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
