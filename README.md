@@ -134,13 +134,13 @@ Write the datasheet from the last whole sign-off run:
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
-The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak of 9.96 uA). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
+The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak of 9.96 uA, both from the dac bench in the channel's run of the results table). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
 
 ## Model
 
 `gon_sipm_readout/model.py` is the closed-form response of the loaded SiPM after D. Marano et al., "New Improved Model and Accurate Analytical Response of SiPMs Coupled to Read-Out Electronics" (sections on the transfer function and the current response), with the front end as one pole: F(s) = G (1 + s tau_z) / ((1 + s tau_p1)(1 + s tau_p2)(1 + s tau_out)), where tau_p1 = Rq (Cd + Cq) + Rin (Cin + N Cd). The corner files in `gon_sipm_readout/corners/` hold Rin, Cin, G and tau_out of each corner. The model bench (`benches/model/corner.py`) writes them from block simulations at that corner: an AC run for Rin and Cin, and a current step into the input with the dark detector attached, whose settled ratio is G. tau_out is the one pole for which the model gives the single-cell peak that the measured step response gives for the cell's own current. The same bench runs the pulse bench again and prints the model's peak error (row model_agreement).
 
-The one-pole front end passes the fast charge through Cq at once, so the model's peak and area match the transistors but its rise does not (0.2 to 0.3 ns against 4.2 to 9.5 ns), and it is linear in the number of fired cells. Use the pulse bench for the rise and recovery. `budget` reads the committed record `gon_sipm_readout/signoff_record.csv` of a whole sign-off run, which names that run, or a run folder given with `--run`.
+The one-pole front end passes the fast charge through Cq at once, so the model's peak and area match the transistors but its rise does not: 0.2 to 1.0 ns from `model pulse --cells 1` at the five corners on the committed corner files, against 4.2 to 9.5 ns from the pulse bench in the channel's run of the results table, and it is linear in the number of fired cells. Use the pulse bench for the rise and recovery. `budget` reads the committed record `gon_sipm_readout/signoff_record.csv` of a whole sign-off run, which names that run, or a run folder given with `--run`.
 
 ## Channel controller
 
