@@ -417,7 +417,9 @@ def test_budget_command_from_the_committed_record():
     done = run_model("budget")
     assert done.returncode == 0
     lines = done.stdout.strip().split("\n")
-    assert lines[1].startswith("# from signoff run signoff/readout.toml, 2026-12-23 06:34 UTC, verdict OPEN")
+    recorded = model.RECORD.read_text().split("\n")[1]
+    assert recorded.startswith("# Run: signoff run signoff/readout.toml, ")
+    assert lines[1].startswith("# from " + recorded[len("# Run: "):])
     assert "Noise rms, estimate from .noise (ff_hot, row snr, 3.38) = 0.296 p.e." in lines
     assert lines[-1] == "Root sum of squares = 0.438 p.e."
     assert all(line.startswith("#") or " = " in line for line in lines)
