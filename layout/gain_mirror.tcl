@@ -4,16 +4,17 @@
 set main_w 10.0       ;# 60u/0.5u in six fingers, 30 um2 for the mirror's matching
 set main_l 0.5
 set main_nf 6
-set cas_w 10.0        ;# 100u/0.25u in ten fingers, narrow for the node capacitance
-set cas_l 0.25
+set cas_w 14.0        ;# 140u/0.35u in ten fingers, long for the ratio, wide for MC0's headroom
+set cas_l 0.35
 set cas_nf 10
 set cas_via 25         ;# Metal2 on a quarter of each cascode strip, at its exit end
 set dummy_nf 2        ;# end dummies, same finger as their row
-set rep_w 1.6         ;# MR1, narrow replica sets the main devices' Vsd
-set rep_l 0.5
-set rcas_w 5.0        ;# MR2, the cascode at one tenth in two fingers
+set rep_w 0.65        ;# MR1, short so that its Vsg tracks the cascodes
+set rep_l 0.2
+set rcas_w 12.0       ;# MR2, 48u in four fingers, keeps MR1 saturated
 set rcas_l 0.25
-set rcas_nf 2
+set rcas_nf 4
+set well_gap 2.1      ;# MR2's own n-well from the main one (NW.b1, 1.8 um)
 set bias_w 2.0        ;# MB0 and MB1, 2u/1u iref mirror
 set bias_l 1.0
 
@@ -112,9 +113,9 @@ proc build {} {
     set main_gate [expr {$ya - [gate_y $main_w]}]
     set cas_gate [expr {$yc - [gate_y $cas_w]}]
 
-    # Cascode source bars between the rows. The generator shifts the strips
-    # of fingers shorter than 0.3 um by 0.095 um away from the gate contact,
-    # so the bars keep 0.35 um from the nominal strip ends.
+    # Cascode source bars between the rows, 0.35 um from the nominal strip ends.
+    # That also clears the 0.095 um by which the generator shifts the strips of
+    # fingers shorter than 0.3 um away from the gate contact.
     set tie_lo [expr {$yc + $cas_w / 2.0 + 0.35}]
     set tie_hi [expr {$tie_lo + 0.5}]
     # In bar and out bus below the cascodes
@@ -136,7 +137,9 @@ proc build {} {
     set dummy_c [list [expr {$x_first - $cas_half - $column_gap - $cas_dummy_half}] \
                       [expr {$x_last + $cas_half + $column_gap + $cas_dummy_half}]]
     set x_left [expr {[lindex $dummy_a 0] - $main_dummy_half - 0.4}]
-    set x_rep [expr {[lindex $dummy_a 1] + $main_dummy_half + 2.0 + [half_width $rcas_l $rcas_nf]}]
+    set x_rep [expr {[lindex $dummy_a 1] + $main_dummy_half + 2.0 + [half_width $rep_l 1] + 0.35}]
+    set rcas_half [half_width $rcas_l $rcas_nf]
+    set x_rcas [expr {$x_rep + 2.0 + $well_gap + 0.5 + $rcas_half}]
 
     # Place the mirror units and their cascodes
     puts "gain_mirror: placing and joining"
@@ -213,35 +216,57 @@ proc build {} {
         via1 [expr {$x - 0.15}] [expr {$main_gate - 0.3}] [expr {$x + 0.15}] [expr {$main_gate - 0.02}]
     }
 
-    # Place the cascode bias replica, MR2 beside the cascodes and MR1 above it
+    # Place the cascode bias replica, MR1 beside the cascodes and MR2 in a well of its own
     set y_rcas [expr {$yc - $cas_w / 2.0 + $rcas_w / 2.0}]
     set y_rep [expr {$yc + $rep_w / 2.0 + 2.2}]
-    place gain_mirror_rcas $x_rep $y_rcas
+    place gain_mirror_rcas $x_rcas $y_rcas
     place gain_mirror_rep $x_rep $y_rep
     set rcas_end [strip_end $rcas_w]
     set rep_end [strip_end $rep_w]
+
+    # Join MR1's drain to MR2's first source strip (node replica), MR1's source to vdd
     set mid_lo [expr {$yc + 0.4}]
     set mid_hi [expr {$mid_lo + 0.5}]
-    set reach [expr {[strip_x $rcas_l $rcas_nf $rcas_nf] + 0.1}]
-    rect m2 [expr {$x_rep - $reach}] $mid_lo [expr {$x_rep + $reach}] $mid_hi
-    foreach i [list 0 $rcas_nf] {
-        strip_m2 [expr {$x_rep + [strip_x $rcas_l $rcas_nf $i]}] [expr {$y_rcas + $rcas_end - $lap}] $mid_hi
-    }
-    strip_m2 [expr {$x_rep + [strip_x $rep_l 1 0]}] $mid_lo [expr {$y_rep - $rep_end + $lap}]
-    strip_m2 [expr {$x_rep + [strip_x $rep_l 1 1]}] [expr {$y_rep + $rep_end - $lap}] [expr {$bus_lo + 0.1}]
+    set rep_drain [expr {$x_rep + [strip_x $rep_l 1 1]}]
+    strip_m2 $rep_drain $mid_lo [expr {$y_rep - $rep_end + $lap}]
+    rect m2 [expr {$rep_drain - 0.1}] $mid_lo [expr {$x_rcas + [strip_x $rcas_l $rcas_nf 0] + 0.1}] $mid_hi
+    strip_m2 [expr {$x_rep + [strip_x $rep_l 1 0]}] [expr {$y_rep + $rep_end - $lap}] [expr {$bus_lo + 0.1}]
 
-    # Tie MR1's gate and MR2's drain to vcas
+    # Join MR2's sources above it, across its well tap, so that its bulk is its source
+    set rcas_top [expr {$y_rcas + $rcas_w / 2.0}]
+    set well_lo [expr {$rcas_top + 0.75}]
+    set well_hi [expr {$well_lo + 0.3}]
+    set top_lo [expr {$well_hi + 0.4}]
+    set top_hi [expr {$top_lo + 0.5}]
+    set reach [expr {[strip_x $rcas_l $rcas_nf $rcas_nf] + 0.1}]
+    tap nsc nsd [expr {$x_rcas - $reach + 0.1}] $well_lo [expr {$x_rcas + $reach - 0.1}] $well_hi
+    rect m2 [expr {$x_rcas - $reach}] $top_lo [expr {$x_rcas + $reach}] $top_hi
+    for {set i 0} {$i <= $rcas_nf} {incr i 2} {
+        set x [expr {$x_rcas + [strip_x $rcas_l $rcas_nf $i]}]
+        strip_m2 $x [expr {$y_rcas + $rcas_end - $lap}] $top_hi
+        via1 [expr {$x - 0.1}] [expr {$well_lo + 0.05}] [expr {$x + 0.1}] [expr {$well_hi - 0.05}]
+    }
+    rect nwell [expr {$x_rcas - $rcas_half - 0.5}] [expr {$y_rcas - $rcas_w / 2.0 - 0.5}] \
+        [expr {$x_rcas + $rcas_half + 0.5}] [expr {$well_hi + 0.5}]
+
+    # Tie MR1's gate, MR2's gates and MR2's drains to vcas
     set rep_gate [expr {$y_rep - [gate_y $rep_w]}]
     rect m1 [expr {$x_rep - 0.18}] [expr {$rep_gate - 0.08}] [expr {$x_rep + 1.5}] [expr {$rep_gate + 0.08}]
     rect m1 [expr {$x_rep + 1.2}] [expr {$cas_gate - 0.4}] [expr {$x_rep + 1.5}] [expr {$rep_gate + 0.08}]
+    set reach [strip_x $rcas_l $rcas_nf $rcas_nf]
+    rect m1 [expr {$x_rep + 1.5}] [expr {$cas_gate - 0.4}] [expr {$x_rcas - $reach}] [expr {$cas_gate - 0.02}]
+    rect m1 [expr {$x_rcas - $reach}] [expr {$cas_gate - 0.4}] [expr {$x_rcas + $reach}] [expr {$cas_gate + 0.08}]
     set link_hi $in_hi
     set link_lo $in_lo
-    strip_m2 $x_rep $link_lo [expr {$y_rcas - $rcas_end + $lap}]
-    via1 [expr {$x_rep - 0.1}] [expr {$cas_gate - 0.3}] [expr {$x_rep + 0.1}] [expr {$cas_gate - 0.02}]
+    for {set i 1} {$i < $rcas_nf} {incr i 2} {
+        set x [expr {$x_rcas + [strip_x $rcas_l $rcas_nf $i]}]
+        strip_m2 $x $link_lo [expr {$y_rcas - $rcas_end + $lap}]
+        via1 [expr {$x - 0.1}] [expr {$cas_gate - 0.3}] [expr {$x + 0.1}] [expr {$cas_gate - 0.02}]
+    }
 
-    # Place the iref mirror outside the well, MB0 as the diode and MB1 feeding vcas
+    # Place the iref mirror outside the wells, MB0 as the diode and MB1 feeding vcas
     set bias_half [half_width $bias_l 1]
-    set x_mb1 [expr {$x_rep + 3.5}]
+    set x_mb1 [expr {$x_rcas + $rcas_half + 0.5 + 0.7 + $bias_half}]
     set x_mb0 [expr {$x_mb1 + 2 * $bias_half + 0.6}]
     set y_bias [expr {$yc - 3.5}]
     place gain_mirror_bias $x_mb1 $y_bias
@@ -252,7 +277,7 @@ proc build {} {
     set right [strip_x $bias_l 1 1]
     rect m1 [expr {$x_mb1 - 0.43}] [expr {$bias_gate - 0.4}] [expr {$x_mb0 + $right + 0.15}] [expr {$bias_gate + 0.08}]
     strip_m2 [expr {$x_mb1 + $left}] $link_lo [expr {$y_bias - $bias_end + $lap}]
-    rect m2 [expr {$x_rep - 0.1}] $link_lo [expr {$x_mb1 + $left + 0.1}] $link_hi
+    rect m2 [expr {$x_rcas + [strip_x $rcas_l $rcas_nf 1] - 0.1}] $link_lo [expr {$x_mb1 + $left + 0.1}] $link_hi
     strip_m2 [expr {$x_mb0 + $right}] [expr {$bias_gate - 0.4}] [expr {$y_bias - $bias_end + $lap}]
     via1 [expr {$x_mb0 + $right - 0.1}] [expr {$bias_gate - 0.3}] [expr {$x_mb0 + $right + 0.1}] [expr {$bias_gate - 0.02}]
 

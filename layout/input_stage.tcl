@@ -10,9 +10,9 @@ set size(MC0)    {400 0.5 40}   ;# 400 uA at 1 um/uA
 set size(MA0)    {4 1 2}        ;# 10 uA tail
 set size(MA1)    {16 0.4 4}     ;# senses the sink drain, 6.4 um2 for 1 mV offset
 set size(MA2)    {16 0.4 4}     ;# input reference, 6.4 um2
-set size(MA3)    {2 4 1}        ;# long L for low systematic offset
-set size(MA4)    {2 4 1}
-set size(MA5)    {8 4 4}        ;# four MA3 units, so the first stage balances
+set size(MA3)    {4 4 1}        ;# long L for low offset, wide to keep MA1 saturated
+set size(MA4)    {4 4 1}
+set size(MA5)    {16 4 4}       ;# four MA3 units, so the first stage balances
 set size(MA6)    {8 1 4}        ;# 20 uA load
 set size(MR4)    {4 1 2}        ;# 5 uA per finger
 set size(MD0)    {2 1 1}        ;# 5 uA detector load

@@ -11,13 +11,13 @@ C {devices/opin.sym} 700 -200 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -900 50 0 0 {name=p5 lab=iref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 1 {name=MA0 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -460 0 0 {name=MA[4:1] l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 1 {name=MC0 l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MC[4:1] l=0.25u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 1 {name=MC0 l=0.35u w=140u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MC[4:1] l=0.35u w=140u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 150 0 1 {name=MB0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 150 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -460 0 0 {name=MR1 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=MR2 l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -310 -150 0 1 {name=l6 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -460 0 0 {name=MR1 l=0.2u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=MR2 l=0.25u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -310 -150 0 1 {name=l6 lab=replica}
 C {devices/lab_wire.sym} -380 -300 1 0 {name=l7 lab=replica}
 C {devices/lab_wire.sym} 20 -60 0 0 {name=l8 lab=vcas}
 C {devices/lab_pin.sym} -90 -300 0 0 {name=l9 lab=vdd}
@@ -84,15 +84,15 @@ T {iref diode,
 0.42 V at 10 uA} -800 190 0 0 0.2 0.2 {}
 T {copy of MB0,
 10 uA into the replica} -350 190 0 0 0.2 0.2 {}
-T {narrow, sets main
-Vsd 0.17 to 0.24 V} -300 -500 0 0 0.2 0.2 {}
-T {MC0 at one tenth,
-same density} -300 -190 0 0 0.2 0.2 {}
+T {0.2 um, so its Vsg tracks the
+cascodes, main Vsd 0.18 to 0.26 V} -300 -500 0 0 0.2 0.2 {}
+T {wide, bulk on its source,
+keeps MR1 saturated} -300 -190 0 0 0.2 0.2 {}
 T {Input unit} -140 -700 0 0 0.3 0.3 {}
 T {30 um2 unit for about 0.5% sigma,
 cut from 40 um2 for the rise at ss_cold} -250 -550 0 0 0.2 0.2 {}
-T {cascode, Vdsat 0.12 to 0.17 V,
-narrow for the node capacitance} -250 -260 0 0 0.2 0.2 {}
+T {cascode, Vdsat 0.10 to 0.17 V, long for
+the ratio and wide for MC0's headroom at ff} -250 -260 0 0 0.2 0.2 {}
 T {Output units, four copies} 160 -700 0 0 0.3 0.3 {}
 T {copies of MA0} 320 -480 0 0 0.2 0.2 {}
 T {copies of MC0} 320 -280 0 0 0.2 0.2 {}

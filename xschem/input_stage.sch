@@ -20,8 +20,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=MC0 l=0.5u w=400u ng=40 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 -560 0 0 {name=MA0 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MA1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -400 0 1 {name=MA2 l=0.4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -100 0 1 {name=MA3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -100 0 0 {name=MA4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -100 0 1 {name=MA3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -100 0 0 {name=MA4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MR3 l=1.4u w=6.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -560 0 1 {name=MR4 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MD0 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -33,7 +33,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=MO1 l=0.13u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 -100 0 0 {name=MO2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MO3 l=0.13u w=32u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2000 200 3 0 {name=RS w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=MA5 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=MA5 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -400 0 0 {name=MA6 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2850 -250 1 0 {name=CC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2740 -250 1 0 {name=RZ w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -261,10 +261,9 @@ T {senses the baseline sink drain,
 6.4 um2 for 1 mV offset} 2040 -440 0 0 0.2 0.2 {}
 T {input reference,
 6.4 um2} 2740 -470 0 0 0.2 0.2 {}
-T {long L for low
-systematic offset} 2300 -30 0 0 0.2 0.2 {}
-T {long L for low
-systematic offset} 2670 -30 0 0 0.2 0.2 {}
+T {long L for low offset, wide
+to keep MA1 saturated at ff} 2300 -30 0 0 0.2 0.2 {}
+T {copy of MA3} 2670 -30 0 0 0.2 0.2 {}
 T {20 uA load, output
 reaches vdd - 0.15 V} 2960 -460 0 0 0.2 0.2 {}
 T {second stage, four MA3 units so
