@@ -9,13 +9,13 @@
 vsupply vdd_source 0 pwl(0 0 2u {vdd})
 rsupply vdd_source vdd 0.5
 
-* codes 10, 14 and 20 in turn (0.5, 1.5 and 3 p.e. above the code-8 pedestal),
-* driven with 1 ns edges through the drivers' 1 kOhm
+* codes 2, 6 and 12 in turn (0.5, 1.5 and 3 p.e.), driven with 1 ns edges
+* through the drivers' 1 kOhm
 vthr0 thr0_source 0 0
 vthr1 thr1_source 0 pwl(0 0 2u {vdd} 26u {vdd} 26.001u 0)
 vthr2 thr2_source 0 pwl(0 0 22.5u 0 22.501u {vdd})
-vthr3 thr3_source 0 pwl(0 0 2u {vdd} 26u {vdd} 26.001u 0)
-vthr4 thr4_source 0 pwl(0 0 26u 0 26.001u {vdd})
+vthr3 thr3_source 0 pwl(0 0 26u 0 26.001u {vdd})
+vthr4 thr4_source 0 0
 vthr5 thr5_source 0 0
 rthr0 thr0_source thr0 1k
 rthr1 thr1_source thr1 1k

@@ -8,9 +8,9 @@ vsupply vdd_source 0 pwl(0 0 1u {vdd})
 rsupply vdd_source vdd 0.5
 
 * 40 MHz clock, reset and serial port, from drivers with 3 ns edges and 1 kOhm.
-* Frames change on falling edges: write code 14 (mask 0, enable 1) at 1.04 us,
+* Frames change on falling edges: write code 6 (mask 0, enable 1) at 1.04 us,
 * clear at 1.36 us, read at 2.16 us with the word shifted out from 2.46 us,
-* write code 20 at 3.09 us, clear at 3.41 us, read at 4.21 us and 4.51 us.
+* write code 12 at 3.09 us, clear at 3.41 us, read at 4.21 us and 4.51 us.
 vclk clk_source 0 pulse(0 {vdd} 0 3n 3n 9.5n 25n)
 vrst rst_source 0 pwl(0 0 0.9u 0 0.903u {vdd})
 vsen sen_source 0 pwl(0 0 1037.5n 0 1040.5n {vdd} 1287.5n {vdd} 1290.5n 0
@@ -19,10 +19,10 @@ vsen sen_source 0 pwl(0 0 1037.5n 0 1040.5n {vdd} 1287.5n {vdd} 1290.5n 0
 + 3412.5n 0 3415.5n {vdd} 3662.5n {vdd} 3665.5n 0 4212.5n 0 4215.5n {vdd} 4462.5n {vdd} 4465.5n 0
 + 4512.5n 0 4515.5n {vdd} 5112.5n {vdd} 5115.5n 0)
 vsdi sdi_source 0 pwl(0 0 1062.5n 0 1065.5n {vdd} 1087.5n {vdd} 1090.5n 0
-+ 1112.5n 0 1115.5n {vdd} 1137.5n {vdd} 1140.5n 0 1187.5n 0 1190.5n {vdd} 1262.5n {vdd} 1265.5n 0
++ 1112.5n 0 1115.5n {vdd} 1137.5n {vdd} 1140.5n 0 1212.5n 0 1215.5n {vdd} 1262.5n {vdd} 1265.5n 0
 + 1362.5n 0 1365.5n {vdd} 1412.5n {vdd} 1415.5n 0 2162.5n 0 2165.5n {vdd} 2187.5n {vdd} 2190.5n 0
 + 3112.5n 0 3115.5n {vdd} 3137.5n {vdd} 3140.5n 0 3162.5n 0 3165.5n {vdd} 3187.5n {vdd} 3190.5n 0
-+ 3212.5n 0 3215.5n {vdd} 3237.5n {vdd} 3240.5n 0 3262.5n 0 3265.5n {vdd} 3287.5n {vdd} 3290.5n 0
++ 3237.5n 0 3240.5n {vdd} 3287.5n {vdd} 3290.5n 0
 + 3412.5n 0 3415.5n {vdd} 3462.5n {vdd} 3465.5n 0 4212.5n 0 4215.5n {vdd} 4237.5n {vdd} 4240.5n 0)
 rclk clk_source clk 1k
 rrst rst_source rst_n 1k
@@ -77,9 +77,9 @@ save v(sdo) v(vdd)
 tran 0.2n 5.12u 0 2n
 
 * read each 24-bit word 2 ns before the rising clock edges: configuration,
-* then count; code 14 counts the 2- and 4-cell pulses, code 20 the 4-cell one
+* then count; code 6 counts the 2- and 4-cell pulses, code 12 the 4-cell one
 compose first_bit values 2474.5n 4524.5n
-compose written values 78 84
+compose written values 70 76
 compose expected values 2 1
 let sdo_level = v(sdo)
 let points = length(sdo_level)

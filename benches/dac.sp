@@ -6,11 +6,11 @@
 * Every code by a DC sweep of one code voltage that sets the six bit drivers,
 * so that each operating point starts from the one before. Separate operating
 * points from zero needed gmin stepping on the extracted front end, about ten
-* times slower. Code 14 (1.5 p.e.) stands during the single-cell pulse, where
+* times slower. Code 6 (1.5 p.e.) stands during the single-cell pulse, where
 * the comparator stays quiet with its input near the working point.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vcode code 0 14
+vcode code 0 6
 bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))

@@ -18,7 +18,11 @@ rthr2 thr2_source thr2 1k
 rthr3 thr3_source thr3 1k
 rthr4 thr4_source thr4 1k
 rthr5 thr5_source thr5 1k
-xdac vdd 0 vref thr0 thr1 thr2 thr3 thr4 thr5 out iref threshold_dac
+* trim at zero, comparator low, hysteresis output held at the node voltage
+vtrim trim 0 0
+vhold hold 0 0
+vhyst hyst 0 0.6
+xdac vdd 0 vref thr0 thr1 thr2 thr3 thr4 thr5 trim trim trim trim trim hold out hyst iref threshold_dac
 
 * Inject a voltage across the loop-break resistor R2 (Middlebrook). The source shorts R2,
 * so the break is loaded only by the amplifier's gate and T = -v(sense)/v(feedback).

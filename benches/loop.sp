@@ -2,7 +2,7 @@
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=8
+.param code=0
 
 * The loop is opened at the regulator's sense line. The source shorts the
 * line's resistor and injects in series, which is exact here because the

@@ -2,7 +2,7 @@
 
 .include benches/probed.spice
 .include benches/code.spice
-.param code=14
+.param code=6
 
 * The figure is an estimate from .noise at the operating point, integrated
 * from 1 kHz to 1 GHz. hsense turns the comparator input current into a

@@ -2,73 +2,64 @@ Overload recovery after a 3000-cell event
 
 .include benches/probed.spice
 .include benches/code.spice
-.param code=8
+.param code=2
 
 vdd vdd 0 {vdd}
 
-* fire one 3000-cell event and three single cells after it
-.param event=1 single=1
-xevent in cathode sipm nf=3000 n=3594 t0=20n amp={event}
-xcell1 in cathode sipm nf=1 n=2 t0=220n amp={single}
-xcell2 in cathode sipm nf=1 n=2 t0=520n amp={single}
-xcell3 in cathode sipm nf=1 n=2 t0=1020n amp={single}
+* fire one 3000-cell event and three single cells after it, with the
+* threshold at 0.5 p.e.
+xevent in cathode sipm nf=3000 n=3594 t0=20n amp=1
+xcell1 in cathode sipm nf=1 n=2 t0=220n amp=1
+xcell2 in cathode sipm nf=1 n=2 t0=520n amp=1
+xcell3 in cathode sipm nf=1 n=2 t0=1020n amp=1
 
 * use gear, because the 50 ps avalanche edge stalls trapezoidal steps
 .option method=gear reltol=1e-4
 .control
-save v(in) i(vprobe)
-
-* run the event with the cells, the event alone, the cells alone
+save v(in) v(out) v(vdd)
 tran 0.5n 1.1u
-linearize v(in) i(vprobe)
+linearize v(in) v(out) v(vdd)
 meas tran vin_peak max v(in)
-set vin_peak_v = "$&vin_peak"
-alterparam single = 0
-reset
-tran 0.5n 1.1u
-linearize v(in) i(vprobe)
 
-* return of the input within 50 mV of its level before the event alone
+* return of the input within 50 mV of its level before the event; a single
+* cell moves the input by microvolts only
 meas tran vin_before avg v(in) from=5n to=19n
 let outside = abs(v(in) - vin_before) gt 0.05
 let settle_ns = (vecmax(outside * time) - 20n) * 1e9
-set settle = "$&settle_ns"
-alterparam event = 0
-alterparam single = 1
-reset
-tran 0.5n 1.1u
-linearize i(vprobe)
 
-* compare each cell with and without the event, in the current the comparator takes
-let both = tran2.i(vprobe)
-let alone = tran4.i(vprobe)
-let response = abs(both - alone)
-let reference = abs(i(vprobe) - i(vprobe)[0])
-meas tran seen1 max response from=220n to=250n
-meas tran ref1 max reference from=220n to=250n
-meas tran seen2 max response from=520n to=550n
-meas tran ref2 max reference from=520n to=550n
-meas tran seen3 max response from=1020n to=1050n
-meas tran ref3 max reference from=1020n to=1050n
-let ratio1 = seen1 / ref1
-let ratio2 = seen2 / ref2
-let ratio3 = seen3 / ref3
-* take the first cell seen at half to twice its size alone, 2 if none is
-let recovered_us = 2
-if ratio3 gt 0.5 and ratio3 lt 2
+* rising output edges in each test cell's window, where exactly one is right
+let high = v(out) gt (0.5 * v(vdd))
+let n = length(high)
+let rising = (high[1,n-1] - high[0,n-2]) gt 0
+let t = time[1,n-1]
+compose cells values 220n 520n 1020n
+let edges = vector(3) + 0 * n
+let k = 0
+while k < 3
+  let window = (t ge cells[k]) * (t lt (cells[k] + 80n))
+  let edges[k] = floor(mean(rising * window) * length(rising) + 0.5)
+  let k = k + 1
+end
+
+* take the first cell from which every cell gives exactly one edge, 2 if none does
+let recovered_us = 2 + 0 * n
+if edges[2] eq 1
   let recovered_us = 1
+  if edges[1] eq 1
+    let recovered_us = 0.5
+    if edges[0] eq 1
+      let recovered_us = 0.2
+    end
+  end
 end
-if ratio2 gt 0.5 and ratio2 lt 2
-  let recovered_us = 0.5
-end
-if ratio1 gt 0.5 and ratio1 lt 2
-  let recovered_us = 0.2
-end
-echo "vin_peak_v = $vin_peak_v"
-echo "settle_ns = $settle"
-echo "cell_0u2_ratio = $&ratio1"
-echo "cell_0u5_ratio = $&ratio2"
-echo "cell_1u0_ratio = $&ratio3"
+echo "vin_peak_v = $&vin_peak"
+echo "settle_ns = $&settle_ns"
+let edges_0u2 = edges[0]
+let edges_0u5 = edges[1]
+let edges_1u0 = edges[2]
+echo "edges_0u2 = $&edges_0u2"
+echo "edges_0u5 = $&edges_0u5"
+echo "edges_1u0 = $&edges_1u0"
 echo "recovered_us = $&recovered_us"
 .endc
 .end

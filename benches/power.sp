@@ -2,7 +2,7 @@
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=12
+.param code=4
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 pwl(0 0 2u {vdd})

@@ -2,10 +2,10 @@ Single-cell pulse at the comparator input
 
 .include benches/probed.spice
 .include benches/code.spice
-.param code=14
+.param code=6
 .param cells=1
 
-* Code 14 sets the threshold 1.5 p.e. above the pedestal, so one cell does
+* Code 6 sets the threshold at 1.5 p.e., so one cell does
 * not fire while the comparator input sits near its working point.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf={cells} n=3600 t0=300n amp=1

@@ -10,11 +10,11 @@
 vdd vdd 0 {vdd}
 inoise 0 in trrandom(2 2n 0 {noise_pa * 1e-12 / sqrt(4e-9)} 0)
 
-* codes 9, 10 and 12 in turn (0.25, 0.5 and 1 p.e.)
+* codes 1, 2 and 4 in turn (0.25, 0.5 and 1 p.e.)
 vthr0 thr0_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
 vthr1 thr1_source 0 pwl(0 0 2.5u 0 2.501u {vdd} 4.5u {vdd} 4.501u 0)
 vthr2 thr2_source 0 pwl(0 0 4.5u 0 4.501u {vdd})
-vthr3 thr3_source 0 {vdd}
+vthr3 thr3_source 0 0
 vthr4 thr4_source 0 0
 vthr5 thr5_source 0 0
 rthr0 thr0_source thr0 1k
@@ -40,7 +40,8 @@ iavalanche cathode cell pwl(0 0
 save v(out) v(vdd)
 tran 0.2n 6.5u 0 1n
 
-* per event: missed (no edge) and extra edges; elsewhere: false fires
+* per event: missed (no edge), extra edges and an output still high at the
+* end of the window; elsewhere: false fires
 let high = v(out) gt (0.5 * v(vdd))
 let n = length(high)
 let rising = (high[1,n-1] - high[0,n-2]) gt 0
@@ -48,18 +49,23 @@ let t = time[1,n-1]
 compose first values 1.0u 3.0u 5.0u
 compose span_start values 0.5u 2.5u 4.5u
 compose span_end values 2.5u 4.5u 6.5u
-compose codes values 9 10 12
+compose codes values 1 2 4
 let k = 0
 while k < 3
+  * counters start from the data, so that a missing output prints no figure
   let windows = 0 * t
-  let missed = 0 * length(rising)
-  let extra = 0 * length(rising)
+  let missed = 0 * n
+  let extra = 0 * n
+  let stuck = 0 * n
   let e = 0
   while e < 5
-    let window = (t ge (first[k] + e * 0.3u)) * (t lt (first[k] + e * 0.3u + 150n))
+    let start = first[k] + e * 0.3u
+    let window = (t ge start) * (t lt (start + 150n))
     let edges = floor(mean(rising * window) * length(rising) + 0.5)
     let missed = missed + (edges eq 0)
     let extra = extra + (edges gt 1) * (edges - 1)
+    let closing = (t ge (start + 145n)) * (t lt (start + 150n))
+    let stuck = stuck + (vecmax(high[1,n-1] * closing) gt 0)
     let windows = windows + window
     let e = e + 1
   end
@@ -68,6 +74,7 @@ while k < 3
   let code = codes[k]
   echo "missed_c$&code = $&missed"
   echo "extra_pulses_c$&code = $&extra"
+  echo "stuck_c$&code = $&stuck"
   echo "false_fires_c$&code = $&elsewhere"
   let k = k + 1
 end

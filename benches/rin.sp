@@ -2,7 +2,7 @@ Input resistance of the regulated input
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=8
+.param code=0
 
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 n=3600 amp=0

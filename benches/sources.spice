@@ -12,3 +12,6 @@ cvref vref 0 10p
 vcathode cathode_source 0 {vref + 24.88}
 rcathode cathode_source cathode 1k
 ccathode cathode 0 100n
+
+* offset trim, at zero unless the deck sets it
+.include benches/trim.spice

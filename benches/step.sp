@@ -2,12 +2,12 @@
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=12
+.param code=4
 .param amp=1
 .option method=gear reltol=1e-4
 
-* A single-cell pulse is scaled until the comparator fires, at codes 12
-* and 16 (1 and 2 p.e. above the pedestal). Seven halvings of a 1 p.e.
+* A single-cell pulse is scaled until the comparator fires, at codes 4
+* and 8 (1 and 2 p.e.). Seven halvings of a 1 p.e.
 * window resolve each firing amplitude to 0.008 p.e. Each trial is kept to
 * 60 ns, because the extracted front end makes every transient slow.
 vdd vdd 0 {vdd}
@@ -15,14 +15,14 @@ xsipm in cathode sipm nf=1 t0=20n amp={amp}
 
 .control
 save v(out)
-compose codes values 12 16
+compose codes values 4 8
 let firing = vector(2)
 let bracketed = 0
 let k = 0
 while k < 2
   let code = codes[k]
-  let low = (code - 8) / 4 - 0.5
-  let high = (code - 8) / 4 + 0.5
+  let low = code / 4 - 0.5
+  let high = code / 4 + 0.5
   let fired_once = 0
   let quiet_once = 0
   alterparam code = $&code

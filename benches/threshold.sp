@@ -2,13 +2,13 @@
 
 .include benches/probed.spice
 .include benches/code.spice
-.param code=14
+.param code=6
 .option method=gear reltol=1e-4
 
 * The photoelectron is taken in this deck: the single-cell peak at the
-* comparator input, at code 14 so that the comparator stays quiet, and the
-* DC gain from the input to the comparator input. Code 12 then asks for
-* 1 p.e. above the code-8 pedestal.
+* comparator input, at code 6 (1.5 p.e.) so that the comparator stays quiet,
+* and the DC gain from the input to the comparator input. Code 4 then asks
+* for 1 p.e., with the trim at zero.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
 iinject 0 in 0
@@ -24,10 +24,8 @@ meas tran lowest_a min probe from=20n to=70n
 let peak_a = baseline_a - lowest_a
 set peak = "$&peak_a"
 
-* code 12 by its bit drivers
+* code 4 by its bit drivers
 alter vthr1 dc = 0
-alter vthr2 dc = $&v(vdd)[0]
-alter vthr3 dc = $&v(vdd)[0]
 
 * trip point, and the gain below it
 dc iinject -3u 8u 0.01u

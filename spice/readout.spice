@@ -2,9 +2,9 @@
 
 .include spice/channel.spice
 
-.subckt readout vdd vss in vref thr0 thr1 thr2 thr3 thr4 thr5 out
+.subckt readout vdd vss in vref thr0 thr1 thr2 thr3 thr4 thr5 trim0 trim1 trim2 trim3 trim4 out
 xbias vdd vss iref_reg iref_in iref_mir iref_dac bias
-xchannel vdd vss in vref thr0 thr1 thr2 thr3 thr4 thr5 out
+xchannel vdd vss in vref thr0 thr1 thr2 thr3 thr4 thr5 trim0 trim1 trim2 trim3 trim4 out
 + iref_reg iref_in iref_mir iref_dac channel
 
 * reference lines to the channel

@@ -39,7 +39,7 @@ def test_clean_controller_passes(tmp_path):
     result, figures = run_bench(ROOT, tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures == {"failures": 0, "unknown_outputs": 0}
-    assert "logic bench: 135 checks" in result.stdout
+    assert "logic bench: 138 checks" in result.stdout
 
 
 def test_planted_gray_decode_fault_fails(tmp_path):

@@ -3,7 +3,7 @@ from decks import measurement, run
 
 FIRST_BIT_NS = [2474.5, 4524.5]
 PERIOD_NS = 25.0
-WRITTEN = [78, 84]
+WRITTEN = [70, 76]
 EXPECTED = [2, 1]
 
 
@@ -34,7 +34,7 @@ def errors_for(circuit):
 def test_expected_counts_give_no_error():
     figures, log = errors_for(sdo(words(EXPECTED)))
     assert figures["hit_errors"] == 0, log
-    assert "configuration 78, hits 2" in log and "configuration 84, hits 1" in log
+    assert "configuration 70, hits 2" in log and "configuration 76, hits 1" in log
 
 
 def test_one_extra_hit_counts_one():
@@ -50,7 +50,7 @@ def test_swapped_counts_count_both():
 
 
 def test_wrong_configuration_counts_one():
-    assert errors_for(sdo(words(EXPECTED, settings=[79, 84])))[0]["hit_errors"] == 1
+    assert errors_for(sdo(words(EXPECTED, settings=[71, 76])))[0]["hit_errors"] == 1
 
 
 def test_word_late_by_one_clock_fails():

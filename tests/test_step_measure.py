@@ -5,12 +5,12 @@ from decks import bench_figures
 
 
 def comparator(slope=1.1, offset=0.1, fires=True):
-    """Output that goes high after the pulse when amp exceeds slope * (code - 8) / 4 + offset."""
+    """Output that goes high after the pulse when amp exceeds slope * code / 4 + offset."""
     level = "1.2" if fires else "0"
     return f"""
-.param code=12 amp=1
+.param code=4 amp=1
 vvdd vdd 0 1.2
-bout out 0 v=(time > 30n) && ({{amp}} > {slope} * ({{code}} - 8) / 4 + {offset}) ? {level} : 0
+bout out 0 v=(time > 30n) && ({{amp}} > {slope} * {{code}} / 4 + {offset}) ? {level} : 0
 """
 
 
@@ -21,8 +21,8 @@ def figures_for(**kwargs):
 def test_known_step():
     figures, log = figures_for()
     assert "step_pe" in figures, log
-    assert figures["firing_c12"] == pytest.approx(1.2, abs=0.008)
-    assert figures["firing_c16"] == pytest.approx(2.3, abs=0.008)
+    assert figures["firing_c4"] == pytest.approx(1.2, abs=0.008)
+    assert figures["firing_c8"] == pytest.approx(2.3, abs=0.008)
     assert figures["step_pe"] == pytest.approx(0.275, abs=0.004)
 
 

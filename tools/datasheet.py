@@ -35,6 +35,11 @@ PINS = {
     "thr3": ("input", "Threshold code, bit 3."),
     "thr4": ("input", "Threshold code, bit 4."),
     "thr5": ("input", "Threshold code, bit 5 (MSB)."),
+    "trim0": ("input", "Offset trim, bit 0 (LSB), a quarter of a threshold LSB. CMOS level, high is vdd."),
+    "trim1": ("input", "Offset trim, bit 1."),
+    "trim2": ("input", "Offset trim, bit 2."),
+    "trim3": ("input", "Offset trim, bit 3."),
+    "trim4": ("input", "Offset trim, bit 4, the sign bit of the two's complement trim."),
     "out": ("output", "Comparator output, high while four times the input signal exceeds the threshold current."),
     "iref_reg": ("input", "Reference current of the regulator, sourced by the bias cell."),
     "iref_in": ("input", "Reference current of the input stage, sourced by the bias cell."),
@@ -290,7 +295,7 @@ def rin_section(runs, configs, plot):
     datasheet_plots.impedance(plot, curves, spec["max"], 1e6)
     return [f"![input impedance]({plot.name})", "",
             "The figure shows the magnitude of the impedance into `in` with a dark SiPM attached and the threshold "
-            f"at code 8. The row holds it to at most {spec['max']:g} Ohm at 1 MHz, marked by the triangle.", "",
+            f"at code 0. The row holds it to at most {spec['max']:g} Ohm at 1 MHz, marked by the triangle.", "",
             made_by(sources, "rin"), "",
             "| Corner | At 1 MHz (Ohm) | At the lowest frequency (Ohm) | Highest in the sweep (Ohm) |",
             "|---|---|---|---|"] + rows + [""]
@@ -358,7 +363,7 @@ def dac_section(runs, plot):
         if abs(np.max(np.abs(steps)) - printed) > 1e-3 * max(printed, 1e-3):
             raise DatasheetError(f"{shown(folder / 'dac_codes.txt')} gives a DNL of {np.max(np.abs(steps)):.4g} LSB, "
                                  f"not the {printed:.4g} LSB of its run.log, so it is not from that run")
-        threshold_ua = (current - current[8]) * np.sign(lsb) * 1e6
+        threshold_ua = (current - current[0]) * np.sign(lsb) * 1e6
         curves[corner] = (codes, threshold_ua, steps)
         worst = worst_step(steps)
         rows.append(f"| {corner} | {figure(figures, 'lsb_ua', log):.4g} | {figure(figures, 'peak_ua', log):.4g} "
@@ -367,7 +372,7 @@ def dac_section(runs, plot):
     datasheet_plots.dac(plot, curves)
     return [f"![threshold DAC]({plot.name})", "",
             "The upper plot shows the current at the comparator input against the code, from an operating point at "
-            "each code with no signal, counted from code 8 in the direction in which the threshold rises. The lower "
+            "each code with no signal, counted from code 0 in the direction in which the threshold rises. The lower "
             "plot shows the differential nonlinearity of each step against the mean step from code 0 to 63.", "",
             made_by(sources, "dac"), "",
             "| Corner | LSB (uA) | Single-cell peak (uA) | Step (p.e.) | Full scale (uA) | Worst DNL (LSB), at code "
@@ -402,7 +407,7 @@ def offset_section(runs, configs, plot):
         raise DatasheetError(f"the table of {shown(run.folder)} has no row {spec['name']}")
     datasheet_plots.offsets(plot, values)
     return [f"![threshold offset]({plot.name})", "",
-            f"The histogram shows the threshold offset at code 12 (1 p.e.) before trim over the {len(values)} "
+            f"The histogram shows the threshold offset at code 4 (1 p.e.) before trim over the {len(values)} "
             f"mismatch samples ({names[0]} to {names[-1]}). Their mean is {np.mean(values):+.3f} p.e., and the largest "
             f"offset is {samples[worst]:+.3f} p.e. at {worst}. The row {spec['name']} reads {row['Worst']} "
             f"{row['Unit']} ({row['Where']}) against {row['Limit']}.", "",
@@ -430,12 +435,19 @@ def model_section(model):
 # Document
 
 def threshold_section():
-    return ["You set the threshold with the code on thr[5:0] in steps of 0.25 photoelectron (one LSB). Code 8 is "
-            "zero threshold, because the DAC sinks a pedestal of 8 LSB, so codes 0 to 7 reach below zero and you can "
-            "trim out an offset of either sign. The threshold in photoelectrons is (code - 8) / 4, and `out` is "
-            "asserted while four times the input signal exceeds it.", "",
-            "| Code | Threshold (p.e.) |", "|---|---|",
-            "| 0 | -2 |", "| 8 | 0 |", "| 10 | 0.5 |", "| 12 | 1 |", "| 63 | 13.75 |", ""]
+    return ["You set the threshold with the code on thr[5:0] in steps of 0.25 photoelectron (one LSB) from zero, so "
+            "the threshold in photoelectrons is code / 4, and `out` is asserted while four times the input signal "
+            "exceeds it. The offset trim on trim[4:0] is a two's complement number from -16 to 15 in quarter LSB "
+            "steps, about -1 to +0.94 photoelectron, which is added to the threshold. Trim 0 is the untrimmed "
+            "channel. While `out` is high, the DAC removes a copy of half the code's threshold current from the "
+            "comparator input, so the output is released near half the threshold at every code, and at code 0 "
+            "there is no hysteresis.", "",
+            "| Code | Threshold (p.e.) | Release, nominal (p.e.) |", "|---|---|---|",
+            "| 0 | 0 | 0 |", "| 1 | 0.25 | 0.125 |", "| 2 | 0.5 | 0.25 |", "| 4 | 1 | 0.5 |",
+            "| 12 | 3 | 1.5 |", "| 63 | 15.75 | 7.875 |", "",
+            "| Trim | Threshold shift (LSB) | Shift (p.e.) |", "|---|---|---|",
+            "| -16 (10000) | -4 | -1 |", "| -1 (11111) | -0.25 | -0.0625 |", "| 0 (00000) | 0 | 0 |",
+            "| 1 (00001) | 0.25 | 0.0625 |", "| 15 (01111) | 3.75 | 0.9375 |", ""]
 
 
 def document(runs, configs, model, out, command, folder):

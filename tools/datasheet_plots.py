@@ -76,8 +76,7 @@ def dac(path, curves):
     for corner, (codes, threshold_ua, dnl) in curves.items():
         upper.plot(codes, threshold_ua, color=colour(corner), lw=1.4, label=corner)
         lower.plot(codes[:-1] + 0.5, dnl, color=colour(corner), lw=1.2, marker=".", ms=3)
-    upper.axvline(8, color="black", lw=0.8, ls=":")
-    upper.set_ylabel("threshold above code 8 (uA)")
+    upper.set_ylabel("threshold above code 0 (uA)")
     lower.axhline(0, color="black", lw=0.8)
     lower.set_ylabel("DNL (LSB)")
     lower.set_xlabel("code on thr[5:0]")
@@ -93,7 +92,7 @@ def offsets(path, samples):
     span = max(np.max(np.abs(samples)), 0.5) * 1.1
     axes.hist(samples, bins=np.linspace(-span, span, 23), color="tab:blue", edgecolor="white")
     axes.axvline(np.mean(samples), color="black", lw=1.0, label="mean of the samples")
-    axes.set_xlabel("threshold offset at code 12 (p.e.)")
+    axes.set_xlabel("threshold offset at code 4 (p.e.)")
     axes.set_ylabel("samples")
     axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     axes.grid(alpha=0.3)

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -560 -500 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -560 700 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -560 0 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 2000 0 0 0 {name=p4 lab=out}
+C {devices/opin.sym} 2000 450 0 0 {name=p5 lab=hold}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MP1 l=0.3u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MN1 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 100 -300 3 0 {name=RF w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -21,8 +22,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -120 0 0 {name=MP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 880 360 3 0 {name=RH w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 450 0 1 {name=MH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 330 0 0 {name=MP6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 570 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 270 3 0 {name=l11 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} -320 200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 140 250 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l5 lab=vss}
@@ -30,7 +32,6 @@ C {devices/lab_wire.sym} 100 0 0 0 {name=l6 lab=sense}
 C {devices/lab_wire.sym} 860 0 0 0 {name=l7 lab=decide}
 C {devices/lab_wire.sym} 1160 0 0 0 {name=l8 lab=high}
 C {devices/lab_wire.sym} 1460 0 0 0 {name=l9 lab=low}
-C {devices/lab_wire.sym} 1060 360 0 0 {name=l10 lab=hold}
 N -20 -120 -60 -120 {}
 N -60 -120 -60 0 {}
 N -60 0 -60 120 {}
@@ -116,26 +117,19 @@ N 1620 120 1620 150 {}
 N 1620 150 1620 700 {}
 N 1320 0 1460 0 {}
 N 1620 0 2000 0 {}
-N 420 360 850 360 {}
-N 910 360 1060 360 {}
-N 1140 360 1140 420 {}
-N 1200 0 1200 450 {}
-N 1200 450 1180 450 {}
-N 1140 450 1140 480 {}
-N 1140 480 1140 700 {}
 N -560 -500 20 -500 {}
 N -560 700 -320 700 {}
 N 100 0 140 0 {}
 N 860 0 940 0 {}
 N 1160 0 1200 0 {}
 N 1460 0 1540 0 {}
-N 1060 360 1140 360 {}
 N 1620 -500 2000 -500 {}
 N 1320 -500 1620 -500 {}
 N 1020 -500 1320 -500 {}
 N 320 -500 720 -500 {}
 N 20 -500 320 -500 {}
-N 1620 700 2000 700 {}
+N 1620 700 1800 700 {}
+N 1800 700 2000 700 {}
 N 1140 700 1320 700 {}
 N 140 700 320 700 {}
 N 20 700 140 700 {}
@@ -145,6 +139,17 @@ N 1320 700 1620 700 {}
 N 1020 700 1140 700 {}
 N 320 700 720 700 {}
 N 720 700 1020 700 {}
+N 1540 120 1540 330 {}
+N 1540 330 1540 570 {}
+N 1540 330 1760 330 {}
+N 1540 570 1760 570 {}
+N 1800 270 1800 300 {}
+N 1800 300 1800 330 {}
+N 1800 360 1800 450 {}
+N 1800 450 1800 540 {}
+N 1800 450 2000 450 {}
+N 1800 570 1800 600 {}
+N 1800 600 1800 700 {}
 T {Current comparator} -560 -680 0 0 0.4 0.4 {}
 T {RF holds sense at the trip point of MN2 and MP2 at zero input current,
 so the decision falls on the current zero crossing.} -560 -620 0 0 0.2 0.2 {}
@@ -173,8 +178,7 @@ T {output
 buffer} 1685 -150 0 0 0.2 0.2 {}
 T {output
 buffer} 1685 90 0 0 0.2 0.2 {}
-T {Hysteresis: RH pulls current out of in only after the output has switched,
-so it lowers the release point and leaves the trip point alone.} 460 560 0 0 0.2 0.2 {}
-T {156 kOhm, 3.5 uA at the trip
-voltage against retriggering} 800 390 0 0 0.2 0.2 {}
-T {switch} 1215 440 0 0 0.2 0.2 {}
+T {hold buffer, its own load
+of hysteresis switches} 1865 300 0 0 0.2 0.2 {}
+T {Hysteresis comes from the threshold DAC, which sinks a copy of half the threshold
+current from in while hold is high, so the release point follows the code.} -560 560 0 0 0.2 0.2 {}

@@ -13,7 +13,14 @@ C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=thr2}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=thr3}
 C {devices/ipin.sym} -200 280 0 0 {name=p8 lab=thr4}
 C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=thr5}
-C {devices/opin.sym} 6800 -450 0 0 {name=p10 lab=out}
+C {devices/ipin.sym} -200 380 0 0 {name=p20 lab=trim0}
+C {devices/ipin.sym} -200 420 0 0 {name=p21 lab=trim1}
+C {devices/ipin.sym} -200 460 0 0 {name=p22 lab=trim2}
+C {devices/ipin.sym} -200 500 0 0 {name=p23 lab=trim3}
+C {devices/ipin.sym} -200 540 0 0 {name=p24 lab=trim4}
+C {devices/ipin.sym} -200 600 0 0 {name=p25 lab=hold}
+C {devices/opin.sym} 10960 -450 0 0 {name=p10 lab=out}
+C {devices/opin.sym} 16300 -600 0 0 {name=p13 lab=hyst}
 C {devices/ipin.sym} -200 -200 0 0 {name=p11 lab=iref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 1 {name=MB[5:1] l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -32,7 +39,6 @@ C {sg13g2_pr/cap_cpara.sym} 1360 -300 0 0 {name=C3 model=cparasitic C=30f spicep
 C {sg13g2_pr/cap_cpara.sym} 1720 -300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -780 0 1 {name=MD[8:1] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -780 0 0 {name=MR[10:1] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -100 0 0 {name=MP[2:1] l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2220 -360 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -780 0 0 {name=MU0 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -560 0 0 {name=MS0A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -83,7 +89,6 @@ C {devices/lab_wire.sym} 1100 -300 0 0 {name=l15 lab=drive}
 C {devices/lab_wire.sym} 1280 -600 1 0 {name=l16 lab=bias}
 C {devices/lab_wire.sym} 1520 -420 1 0 {name=l17 lab=sense}
 C {devices/lab_wire.sym} 1200 -480 0 0 {name=l18 lab=feedback}
-C {devices/lab_pin.sym} 1900 -100 0 0 {name=l19 lab=drive}
 C {devices/lab_pin.sym} 2360 -400 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 2820 -560 3 0 {name=l21 lab=vdd}
 C {devices/lab_wire.sym} 2820 -680 1 0 {name=l22 lab=source0}
@@ -200,11 +205,6 @@ N 1360 -270 1360 0 {}
 N 1520 -400 1720 -400 {}
 N 1720 -400 1720 -330 {}
 N 1720 -270 1720 0 {}
-N 1900 -100 1940 -100 {}
-N 1980 -100 1980 -70 {}
-N 1980 -70 1980 0 {}
-N 1980 -130 1980 -450 {}
-N 1980 -450 2220 -450 {}
 N 2220 -450 2220 -390 {}
 N 2220 -330 2220 0 {}
 N 1400 -780 1400 -840 {}
@@ -444,7 +444,6 @@ N 6220 -560 6320 -560 {}
 N 6320 -560 6420 -560 {}
 N 6220 -530 6220 -450 {}
 N 6420 -530 6420 -490 {}
-N 6220 -450 6800 -450 {}
 N 5870 -400 6080 -400 {}
 N 6040 -300 6000 -300 {}
 N 6000 -300 6000 -200 {}
@@ -568,7 +567,7 @@ T {2.4 pF dominant pole,
 65 deg margin} 1030 -160 0 0 0.2 0.2 {}
 T {Reference} 1260 -1000 0 0 0.3 0.3 {}
 T {4 LSB unit, long L
-for pedestal match} 1300 -60 0 0 0.2 0.2 {}
+for the trim sink} 1300 -60 0 0 0.2 0.2 {}
 T {DAC unit,
 8 in the diode} 1120 -700 0 0 0.2 0.2 {}
 T {DAC unit,
@@ -580,9 +579,6 @@ for the loop bench} 1320 -560 0 0 0.2 0.2 {}
 T {gate line
 across the array} 1380 -250 0 0 0.2 0.2 {}
 T {sense line} 1740 -250 0 0 0.2 0.2 {}
-T {Pedestal, 8 LSB} 1860 -1000 0 0 0.3 0.3 {}
-T {copy of MN unit,
-saturated at 0.3 V} 2000 -60 0 0 0.2 0.2 {}
 T {output line} 2240 -310 0 0 0.2 0.2 {}
 T {Bit 0, 1 unit} 2470 -770 0 0 0.3 0.3 {}
 T {8 um2 unit,
@@ -638,3 +634,573 @@ T {dump switch,
 same as MS5A} 6490 -620 0 0 0.2 0.2 {}
 T {minimum
 inverters} 6500 -170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 7300 -780 0 0 {name=MT0 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 -560 0 0 {name=MTS0A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -560 0 1 {name=MTS0B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7060 -100 0 0 {name=MTI0A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7060 -300 0 0 {name=MTI0B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7360 -100 0 0 {name=MTI0C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7360 -300 0 0 {name=MTI0D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7320 -560 3 0 {name=l201 lab=vdd}
+C {devices/lab_wire.sym} 7320 -680 1 0 {name=l202 lab=trim_source0}
+C {devices/lab_pin.sym} 7420 -490 3 0 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 6960 -200 0 0 {name=l204 lab=trim0}
+C {devices/lab_wire.sym} 7240 -200 0 0 {name=l205 lab=trim_out_gate0}
+C {devices/lab_wire.sym} 7480 -260 1 0 {name=l206 lab=trim_dump_gate0}
+N 7240 -840 7240 -780 {}
+N 7240 -780 7280 -780 {}
+N 7320 -780 7320 -810 {}
+N 7320 -810 7320 -900 {}
+N 7320 -750 7320 -680 {}
+N 7220 -590 7220 -620 {}
+N 7220 -620 7320 -620 {}
+N 7320 -620 7420 -620 {}
+N 7420 -620 7420 -590 {}
+N 7220 -560 7320 -560 {}
+N 7320 -560 7420 -560 {}
+N 7220 -530 7220 -450 {}
+N 7420 -530 7420 -490 {}
+N 7040 -300 7000 -300 {}
+N 7000 -300 7000 -200 {}
+N 7000 -200 7000 -100 {}
+N 7000 -100 7040 -100 {}
+N 7000 -200 6960 -200 {}
+N 7080 -270 7080 -200 {}
+N 7080 -200 7080 -130 {}
+N 7080 -300 7080 -330 {}
+N 7080 -330 7080 -400 {}
+N 7080 -100 7080 -70 {}
+N 7080 -70 7080 0 {}
+N 7080 -200 7160 -200 {}
+N 7160 -200 7240 -200 {}
+N 7160 -200 7160 -560 {}
+N 7160 -560 7180 -560 {}
+N 7340 -300 7300 -300 {}
+N 7300 -300 7300 -200 {}
+N 7300 -200 7300 -100 {}
+N 7300 -100 7340 -100 {}
+N 7380 -270 7380 -200 {}
+N 7380 -200 7380 -130 {}
+N 7380 -300 7380 -330 {}
+N 7380 -330 7380 -400 {}
+N 7380 -100 7380 -70 {}
+N 7380 -70 7380 0 {}
+N 7380 -200 7480 -200 {}
+N 7480 -200 7480 -260 {}
+N 7480 -560 7460 -560 {}
+N 7320 -680 7320 -620 {}
+N 7240 -200 7300 -200 {}
+N 7480 -260 7480 -560 {}
+T {Trim 0, quarter LSB} 6970 -770 0 0 0.3 0.3 {}
+T {one unit at four times
+the length} 7390 -800 0 0 0.2 0.2 {}
+T {switches and inverters
+as in bit 0} 6970 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8000 -780 0 0 {name=MT1[1:0] l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7900 -560 0 0 {name=MTS1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8140 -560 0 1 {name=MTS1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7760 -100 0 0 {name=MTI1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7760 -300 0 0 {name=MTI1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8060 -100 0 0 {name=MTI1C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8060 -300 0 0 {name=MTI1D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 8020 -560 3 0 {name=l207 lab=vdd}
+C {devices/lab_wire.sym} 8020 -680 1 0 {name=l208 lab=trim_source1}
+C {devices/lab_pin.sym} 8120 -490 3 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 7660 -200 0 0 {name=l210 lab=trim1}
+C {devices/lab_wire.sym} 7940 -200 0 0 {name=l211 lab=trim_out_gate1}
+C {devices/lab_wire.sym} 8180 -260 1 0 {name=l212 lab=trim_dump_gate1}
+N 7940 -840 7940 -780 {}
+N 7940 -780 7980 -780 {}
+N 8020 -780 8020 -810 {}
+N 8020 -810 8020 -900 {}
+N 8020 -750 8020 -680 {}
+N 7920 -590 7920 -620 {}
+N 7920 -620 8020 -620 {}
+N 8020 -620 8120 -620 {}
+N 8120 -620 8120 -590 {}
+N 7920 -560 8020 -560 {}
+N 8020 -560 8120 -560 {}
+N 7920 -530 7920 -450 {}
+N 8120 -530 8120 -490 {}
+N 7740 -300 7700 -300 {}
+N 7700 -300 7700 -200 {}
+N 7700 -200 7700 -100 {}
+N 7700 -100 7740 -100 {}
+N 7700 -200 7660 -200 {}
+N 7780 -270 7780 -200 {}
+N 7780 -200 7780 -130 {}
+N 7780 -300 7780 -330 {}
+N 7780 -330 7780 -400 {}
+N 7780 -100 7780 -70 {}
+N 7780 -70 7780 0 {}
+N 7780 -200 7860 -200 {}
+N 7860 -200 7940 -200 {}
+N 7860 -200 7860 -560 {}
+N 7860 -560 7880 -560 {}
+N 8040 -300 8000 -300 {}
+N 8000 -300 8000 -200 {}
+N 8000 -200 8000 -100 {}
+N 8000 -100 8040 -100 {}
+N 8080 -270 8080 -200 {}
+N 8080 -200 8080 -130 {}
+N 8080 -300 8080 -330 {}
+N 8080 -330 8080 -400 {}
+N 8080 -100 8080 -70 {}
+N 8080 -70 8080 0 {}
+N 8080 -200 8180 -200 {}
+N 8180 -200 8180 -260 {}
+N 8180 -560 8160 -560 {}
+N 8020 -680 8020 -620 {}
+N 7940 -200 8000 -200 {}
+N 8180 -260 8180 -560 {}
+T {Trim 1, half LSB} 7670 -770 0 0 0.3 0.3 {}
+T {two of MT0} 8090 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8700 -780 0 0 {name=MT2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8600 -560 0 0 {name=MTS2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8840 -560 0 1 {name=MTS2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8460 -100 0 0 {name=MTI2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8460 -300 0 0 {name=MTI2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8760 -100 0 0 {name=MTI2C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8760 -300 0 0 {name=MTI2D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 8720 -560 3 0 {name=l213 lab=vdd}
+C {devices/lab_wire.sym} 8720 -680 1 0 {name=l214 lab=trim_source2}
+C {devices/lab_pin.sym} 8820 -490 3 0 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 8360 -200 0 0 {name=l216 lab=trim2}
+C {devices/lab_wire.sym} 8640 -200 0 0 {name=l217 lab=trim_out_gate2}
+C {devices/lab_wire.sym} 8880 -260 1 0 {name=l218 lab=trim_dump_gate2}
+N 8640 -840 8640 -780 {}
+N 8640 -780 8680 -780 {}
+N 8720 -780 8720 -810 {}
+N 8720 -810 8720 -900 {}
+N 8720 -750 8720 -680 {}
+N 8620 -590 8620 -620 {}
+N 8620 -620 8720 -620 {}
+N 8720 -620 8820 -620 {}
+N 8820 -620 8820 -590 {}
+N 8620 -560 8720 -560 {}
+N 8720 -560 8820 -560 {}
+N 8620 -530 8620 -450 {}
+N 8820 -530 8820 -490 {}
+N 8440 -300 8400 -300 {}
+N 8400 -300 8400 -200 {}
+N 8400 -200 8400 -100 {}
+N 8400 -100 8440 -100 {}
+N 8400 -200 8360 -200 {}
+N 8480 -270 8480 -200 {}
+N 8480 -200 8480 -130 {}
+N 8480 -300 8480 -330 {}
+N 8480 -330 8480 -400 {}
+N 8480 -100 8480 -70 {}
+N 8480 -70 8480 0 {}
+N 8480 -200 8560 -200 {}
+N 8560 -200 8640 -200 {}
+N 8560 -200 8560 -560 {}
+N 8560 -560 8580 -560 {}
+N 8740 -300 8700 -300 {}
+N 8700 -300 8700 -200 {}
+N 8700 -200 8700 -100 {}
+N 8700 -100 8740 -100 {}
+N 8780 -270 8780 -200 {}
+N 8780 -200 8780 -130 {}
+N 8780 -300 8780 -330 {}
+N 8780 -330 8780 -400 {}
+N 8780 -100 8780 -70 {}
+N 8780 -70 8780 0 {}
+N 8780 -200 8880 -200 {}
+N 8880 -200 8880 -260 {}
+N 8880 -560 8860 -560 {}
+N 8720 -680 8720 -620 {}
+N 8640 -200 8700 -200 {}
+N 8880 -260 8880 -560 {}
+T {Trim 2, 1 unit} 8370 -770 0 0 0.3 0.3 {}
+T {DAC unit} 8790 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9400 -780 0 0 {name=MT3[1:0] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9300 -560 0 0 {name=MTS3A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9540 -560 0 1 {name=MTS3B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9160 -100 0 0 {name=MTI3A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9160 -300 0 0 {name=MTI3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9460 -100 0 0 {name=MTI3C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9460 -300 0 0 {name=MTI3D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 9420 -560 3 0 {name=l219 lab=vdd}
+C {devices/lab_wire.sym} 9420 -680 1 0 {name=l220 lab=trim_source3}
+C {devices/lab_pin.sym} 9520 -490 3 0 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 9060 -200 0 0 {name=l222 lab=trim3}
+C {devices/lab_wire.sym} 9340 -200 0 0 {name=l223 lab=trim_out_gate3}
+C {devices/lab_wire.sym} 9580 -260 1 0 {name=l224 lab=trim_dump_gate3}
+N 9340 -840 9340 -780 {}
+N 9340 -780 9380 -780 {}
+N 9420 -780 9420 -810 {}
+N 9420 -810 9420 -900 {}
+N 9420 -750 9420 -680 {}
+N 9320 -590 9320 -620 {}
+N 9320 -620 9420 -620 {}
+N 9420 -620 9520 -620 {}
+N 9520 -620 9520 -590 {}
+N 9320 -560 9420 -560 {}
+N 9420 -560 9520 -560 {}
+N 9320 -530 9320 -450 {}
+N 9520 -530 9520 -490 {}
+N 9140 -300 9100 -300 {}
+N 9100 -300 9100 -200 {}
+N 9100 -200 9100 -100 {}
+N 9100 -100 9140 -100 {}
+N 9100 -200 9060 -200 {}
+N 9180 -270 9180 -200 {}
+N 9180 -200 9180 -130 {}
+N 9180 -300 9180 -330 {}
+N 9180 -330 9180 -400 {}
+N 9180 -100 9180 -70 {}
+N 9180 -70 9180 0 {}
+N 9180 -200 9260 -200 {}
+N 9260 -200 9340 -200 {}
+N 9260 -200 9260 -560 {}
+N 9260 -560 9280 -560 {}
+N 9440 -300 9400 -300 {}
+N 9400 -300 9400 -200 {}
+N 9400 -200 9400 -100 {}
+N 9400 -100 9440 -100 {}
+N 9480 -270 9480 -200 {}
+N 9480 -200 9480 -130 {}
+N 9480 -300 9480 -330 {}
+N 9480 -330 9480 -400 {}
+N 9480 -100 9480 -70 {}
+N 9480 -70 9480 0 {}
+N 9480 -200 9580 -200 {}
+N 9580 -200 9580 -260 {}
+N 9580 -560 9560 -560 {}
+N 9420 -680 9420 -620 {}
+N 9340 -200 9400 -200 {}
+N 9580 -260 9580 -560 {}
+T {Trim 3, 2 units} 9070 -770 0 0 0.3 0.3 {}
+T {DAC units} 9490 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9860 -100 0 0 {name=MTI4A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9860 -300 0 0 {name=MTI4B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10160 -100 0 0 {name=MTI4C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10160 -300 0 0 {name=MTI4D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 9760 -200 0 0 {name=l225 lab=trim4}
+C {devices/lab_wire.sym} 10040 -200 0 0 {name=l226 lab=trim_out_gate4}
+C {devices/lab_wire.sym} 10280 -260 1 0 {name=l227 lab=trim_dump_gate4}
+N 9840 -300 9800 -300 {}
+N 9800 -300 9800 -200 {}
+N 9800 -200 9800 -100 {}
+N 9800 -100 9840 -100 {}
+N 9800 -200 9760 -200 {}
+N 9880 -270 9880 -200 {}
+N 9880 -200 9880 -130 {}
+N 9880 -300 9880 -330 {}
+N 9880 -330 9880 -400 {}
+N 9880 -100 9880 -70 {}
+N 9880 -70 9880 0 {}
+N 9880 -200 9960 -200 {}
+N 9960 -200 10040 -200 {}
+N 10140 -300 10100 -300 {}
+N 10100 -300 10100 -200 {}
+N 10100 -200 10100 -100 {}
+N 10100 -100 10140 -100 {}
+N 10180 -270 10180 -200 {}
+N 10180 -200 10180 -130 {}
+N 10180 -300 10180 -330 {}
+N 10180 -330 10180 -400 {}
+N 10180 -100 10180 -70 {}
+N 10180 -70 10180 0 {}
+N 10180 -200 10280 -200 {}
+N 10280 -200 10280 -260 {}
+N 10040 -200 10100 -200 {}
+T {Trim 4, 4 LSB sink} 9770 -770 0 0 0.3 0.3 {}
+T {sign bit, weight -16
+in quarter LSB} 9770 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10520 -100 0 0 {name=MT4 l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10460 -100 0 0 {name=l228 lab=drive}
+N 10460 -100 10500 -100 {}
+N 10540 -100 10540 -70 {}
+N 10540 -70 10540 0 {}
+T {copy of MN unit} 10560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10420 -300 0 0 {name=MTS4A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10660 -300 0 1 {name=MTS4B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 10440 -270 10540 -270 {}
+N 10540 -270 10640 -270 {}
+N 10540 -270 10540 -200 {}
+N 10540 -200 10540 -130 {}
+C {devices/lab_wire.sym} 10540 -200 1 0 {name=l229 lab=trim_sink}
+N 10440 -300 10540 -300 {}
+N 10540 -300 10640 -300 {}
+C {devices/lab_pin.sym} 10540 -300 3 0 {name=l230 lab=vss}
+N 10440 -330 10440 -450 {}
+N 10640 -330 10640 -380 {}
+C {devices/lab_pin.sym} 10640 -380 1 0 {name=l231 lab=vdd}
+N 10400 -300 10320 -300 {}
+N 10320 -300 10320 -200 {}
+C {devices/lab_pin.sym} 10320 -200 0 1 {name=l232 lab=trim_dump_gate4}
+N 10680 -300 10720 -300 {}
+C {devices/lab_pin.sym} 10720 -300 0 0 {name=l233 lab=trim_out_gate4}
+T {NMOS switches,
+the sink's drain
+stays above 0.3 V} 10360 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11300 -780 0 0 {name=MHP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 11240 -840 11240 -780 {}
+N 11240 -780 11280 -780 {}
+N 11320 -780 11320 -810 {}
+N 11320 -810 11320 -900 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11300 -100 0 0 {name=MHR[1:0] l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 11320 -750 11320 -500 {}
+N 11320 -500 11320 -400 {}
+N 11320 -400 11320 -130 {}
+N 11320 -400 11240 -400 {}
+N 11240 -400 11240 -100 {}
+N 11240 -100 11280 -100 {}
+N 11320 -100 11320 -70 {}
+N 11320 -70 11320 0 {}
+C {devices/lab_wire.sym} 11320 -500 1 0 {name=l234 lab=hyst_bias}
+T {Hysteresis} 11210 -1000 0 0 0.3 0.3 {}
+T {DAC unit, one LSB} 11360 -820 0 0 0.2 0.2 {}
+T {two half units,
+same as the copies} 11360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11800 -100 0 0 {name=MH0 l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11740 -100 0 0 {name=l235 lab=hyst_bias}
+N 11740 -100 11780 -100 {}
+N 11820 -100 11820 -70 {}
+N 11820 -70 11820 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11700 -300 0 0 {name=MHS0A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11940 -300 0 1 {name=MHS0B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 11720 -270 11820 -270 {}
+N 11820 -270 11920 -270 {}
+N 11820 -270 11820 -130 {}
+N 11720 -300 11820 -300 {}
+N 11820 -300 11920 -300 {}
+C {devices/lab_pin.sym} 11820 -300 3 0 {name=l236 lab=vss}
+N 11720 -330 11720 -520 {}
+N 11920 -330 11920 -380 {}
+C {devices/lab_pin.sym} 11920 -380 1 0 {name=l237 lab=vdd}
+N 11680 -300 11640 -300 {}
+C {devices/lab_pin.sym} 11640 -300 0 0 {name=l238 lab=dump_gate0}
+N 11960 -300 12000 -300 {}
+C {devices/lab_pin.sym} 12000 -300 0 1 {name=l239 lab=out_gate0}
+T {Copy 0, 1 half unit} 11610 -770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12320 -100 0 0 {name=MH1[1:0] l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 12260 -100 0 0 {name=l240 lab=hyst_bias}
+N 12260 -100 12300 -100 {}
+N 12340 -100 12340 -70 {}
+N 12340 -70 12340 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12220 -300 0 0 {name=MHS1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12460 -300 0 1 {name=MHS1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 12240 -270 12340 -270 {}
+N 12340 -270 12440 -270 {}
+N 12340 -270 12340 -130 {}
+N 12240 -300 12340 -300 {}
+N 12340 -300 12440 -300 {}
+C {devices/lab_pin.sym} 12340 -300 3 0 {name=l241 lab=vss}
+N 12240 -330 12240 -520 {}
+N 12440 -330 12440 -380 {}
+C {devices/lab_pin.sym} 12440 -380 1 0 {name=l242 lab=vdd}
+N 12200 -300 12160 -300 {}
+C {devices/lab_pin.sym} 12160 -300 0 0 {name=l243 lab=dump_gate1}
+N 12480 -300 12520 -300 {}
+C {devices/lab_pin.sym} 12520 -300 0 1 {name=l244 lab=out_gate1}
+T {Copy 1, 2 half units} 12130 -770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12840 -100 0 0 {name=MH2[3:0] l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 12780 -100 0 0 {name=l245 lab=hyst_bias}
+N 12780 -100 12820 -100 {}
+N 12860 -100 12860 -70 {}
+N 12860 -70 12860 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12740 -300 0 0 {name=MHS2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12980 -300 0 1 {name=MHS2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 12760 -270 12860 -270 {}
+N 12860 -270 12960 -270 {}
+N 12860 -270 12860 -130 {}
+N 12760 -300 12860 -300 {}
+N 12860 -300 12960 -300 {}
+C {devices/lab_pin.sym} 12860 -300 3 0 {name=l246 lab=vss}
+N 12760 -330 12760 -520 {}
+N 12960 -330 12960 -380 {}
+C {devices/lab_pin.sym} 12960 -380 1 0 {name=l247 lab=vdd}
+N 12720 -300 12680 -300 {}
+C {devices/lab_pin.sym} 12680 -300 0 0 {name=l248 lab=dump_gate2}
+N 13000 -300 13040 -300 {}
+C {devices/lab_pin.sym} 13040 -300 0 1 {name=l249 lab=out_gate2}
+T {Copy 2, 4 half units} 12650 -770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13360 -100 0 0 {name=MH3[7:0] l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 13300 -100 0 0 {name=l250 lab=hyst_bias}
+N 13300 -100 13340 -100 {}
+N 13380 -100 13380 -70 {}
+N 13380 -70 13380 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13260 -300 0 0 {name=MHS3A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13500 -300 0 1 {name=MHS3B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 13280 -270 13380 -270 {}
+N 13380 -270 13480 -270 {}
+N 13380 -270 13380 -130 {}
+N 13280 -300 13380 -300 {}
+N 13380 -300 13480 -300 {}
+C {devices/lab_pin.sym} 13380 -300 3 0 {name=l251 lab=vss}
+N 13280 -330 13280 -520 {}
+N 13480 -330 13480 -380 {}
+C {devices/lab_pin.sym} 13480 -380 1 0 {name=l252 lab=vdd}
+N 13240 -300 13200 -300 {}
+C {devices/lab_pin.sym} 13200 -300 0 0 {name=l253 lab=dump_gate3}
+N 13520 -300 13560 -300 {}
+C {devices/lab_pin.sym} 13560 -300 0 1 {name=l254 lab=out_gate3}
+T {Copy 3, 8 half units} 13170 -770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13880 -100 0 0 {name=MH4[15:0] l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 13820 -100 0 0 {name=l255 lab=hyst_bias}
+N 13820 -100 13860 -100 {}
+N 13900 -100 13900 -70 {}
+N 13900 -70 13900 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13780 -300 0 0 {name=MHS4A l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14020 -300 0 1 {name=MHS4B l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 13800 -270 13900 -270 {}
+N 13900 -270 14000 -270 {}
+N 13900 -270 13900 -130 {}
+N 13800 -300 13900 -300 {}
+N 13900 -300 14000 -300 {}
+C {devices/lab_pin.sym} 13900 -300 3 0 {name=l256 lab=vss}
+N 13800 -330 13800 -520 {}
+N 14000 -330 14000 -380 {}
+C {devices/lab_pin.sym} 14000 -380 1 0 {name=l257 lab=vdd}
+N 13760 -300 13720 -300 {}
+C {devices/lab_pin.sym} 13720 -300 0 0 {name=l258 lab=dump_gate4}
+N 14040 -300 14080 -300 {}
+C {devices/lab_pin.sym} 14080 -300 0 1 {name=l259 lab=out_gate4}
+T {Copy 4, 16 half units} 13690 -770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14400 -100 0 0 {name=MH5[31:0] l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 14340 -100 0 0 {name=l260 lab=hyst_bias}
+N 14340 -100 14380 -100 {}
+N 14420 -100 14420 -70 {}
+N 14420 -70 14420 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14300 -300 0 0 {name=MHS5A l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14540 -300 0 1 {name=MHS5B l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 14320 -270 14420 -270 {}
+N 14420 -270 14520 -270 {}
+N 14420 -270 14420 -130 {}
+N 14320 -300 14420 -300 {}
+N 14420 -300 14520 -300 {}
+C {devices/lab_pin.sym} 14420 -300 3 0 {name=l261 lab=vss}
+N 14320 -330 14320 -520 {}
+N 14520 -330 14520 -380 {}
+C {devices/lab_pin.sym} 14520 -380 1 0 {name=l262 lab=vdd}
+N 14280 -300 14240 -300 {}
+C {devices/lab_pin.sym} 14240 -300 0 0 {name=l263 lab=dump_gate5}
+N 14560 -300 14600 -300 {}
+C {devices/lab_pin.sym} 14600 -300 0 1 {name=l264 lab=out_gate5}
+T {Copy 5, 32 half units} 14210 -770 0 0 0.3 0.3 {}
+T {each copy follows its bit's own
+inverters, as the bit's source} 11610 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15700 -300 0 0 {name=MHHA l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15940 -300 0 1 {name=MHHB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 15720 -270 15820 -270 {}
+N 15820 -270 15920 -270 {}
+N 15820 -270 15820 -200 {}
+C {devices/lab_wire.sym} 15820 -200 1 0 {name=l265 lab=hyst_sum}
+N 15720 -300 15820 -300 {}
+N 15820 -300 15920 -300 {}
+C {devices/lab_pin.sym} 15820 -300 3 0 {name=l266 lab=vss}
+N 15920 -330 15920 -380 {}
+C {devices/lab_pin.sym} 15920 -380 1 0 {name=l267 lab=vdd}
+N 15600 -520 15600 -160 {}
+N 15600 -160 15820 -160 {}
+N 15820 -160 15820 -200 {}
+N 15680 -300 15640 -300 {}
+C {devices/lab_pin.sym} 15640 -300 0 0 {name=l268 lab=hold_buffer}
+N 15960 -300 16000 -300 {}
+C {devices/lab_pin.sym} 16000 -300 0 1 {name=l269 lab=hold_n}
+N 15720 -330 15720 -600 {}
+N 15720 -600 16100 -600 {}
+N 16100 -600 16300 -600 {}
+C {sg13g2_pr/cap_cpara.sym} 16100 -540 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+N 16100 -600 16100 -570 {}
+N 16100 -510 16100 0 {}
+C {sg13g2_pr/cap_cpara.sym} 15520 -400 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+N 15520 -520 15520 -430 {}
+C {devices/lab_pin.sym} 15520 -370 1 0 {name=l270 lab=vss}
+T {Hold steering} 15410 -1000 0 0 0.3 0.3 {}
+T {hyst_sum flows into hyst while hold is high,
+and to vdd otherwise, so every copy keeps its drain} 15410 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15000 -100 0 0 {name=MHIA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15000 -300 0 0 {name=MHIB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 14980 -300 14960 -300 {}
+N 14960 -300 14960 -200 {}
+N 14960 -200 14960 -100 {}
+N 14960 -100 14980 -100 {}
+N 14960 -200 14920 -200 {}
+C {devices/lab_pin.sym} 14920 -200 0 0 {name=l271 lab=hold}
+N 15020 -270 15020 -200 {}
+N 15020 -200 15020 -130 {}
+N 15020 -200 15080 -200 {}
+C {devices/lab_pin.sym} 15080 -200 0 1 {name=l272 lab=hold_n}
+N 15020 -300 15020 -330 {}
+N 15020 -330 15020 -400 {}
+C {devices/lab_pin.sym} 15020 -400 1 0 {name=l273 lab=vdd}
+N 15020 -100 15020 -70 {}
+N 15020 -70 15020 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15240 -100 0 0 {name=MHIC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15240 -300 0 0 {name=MHID l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 15220 -300 15200 -300 {}
+N 15200 -300 15200 -200 {}
+N 15200 -200 15200 -100 {}
+N 15200 -100 15220 -100 {}
+N 15200 -200 15160 -200 {}
+C {devices/lab_pin.sym} 15160 -200 0 0 {name=l274 lab=hold_n}
+N 15260 -270 15260 -200 {}
+N 15260 -200 15260 -130 {}
+N 15260 -200 15320 -200 {}
+C {devices/lab_pin.sym} 15320 -200 0 1 {name=l275 lab=hold_buffer}
+N 15260 -300 15260 -330 {}
+N 15260 -330 15260 -400 {}
+C {devices/lab_pin.sym} 15260 -400 1 0 {name=l276 lab=vdd}
+N 15260 -100 15260 -70 {}
+N 15260 -70 15260 0 {}
+T {hold buffer,
+minimum inverters} 14980 -450 0 0 0.2 0.2 {}
+N 6700 -900 7320 -900 {}
+N 7320 -900 8020 -900 {}
+N 8020 -900 8720 -900 {}
+N 8720 -900 9420 -900 {}
+N 9420 -900 11320 -900 {}
+N 6240 -840 7240 -840 {}
+N 7240 -840 7940 -840 {}
+N 7940 -840 8640 -840 {}
+N 8640 -840 9340 -840 {}
+N 9340 -840 11240 -840 {}
+N 6220 -450 7220 -450 {}
+N 7220 -450 7920 -450 {}
+N 7920 -450 8620 -450 {}
+N 8620 -450 9320 -450 {}
+N 9320 -450 10440 -450 {}
+N 10440 -450 10960 -450 {}
+N 6380 -400 7080 -400 {}
+N 7080 -400 7380 -400 {}
+N 7380 -400 7780 -400 {}
+N 7780 -400 8080 -400 {}
+N 8080 -400 8480 -400 {}
+N 8480 -400 8780 -400 {}
+N 8780 -400 9180 -400 {}
+N 9180 -400 9480 -400 {}
+N 9480 -400 9880 -400 {}
+N 9880 -400 10180 -400 {}
+N 6700 0 7080 0 {}
+N 7080 0 7380 0 {}
+N 7380 0 7780 0 {}
+N 7780 0 8080 0 {}
+N 8080 0 8480 0 {}
+N 8480 0 8780 0 {}
+N 8780 0 9180 0 {}
+N 9180 0 9480 0 {}
+N 9480 0 9880 0 {}
+N 9880 0 10180 0 {}
+N 10180 0 10540 0 {}
+N 10540 0 11320 0 {}
+N 11320 0 11820 0 {}
+N 11820 0 12340 0 {}
+N 12340 0 12860 0 {}
+N 12860 0 13380 0 {}
+N 13380 0 13900 0 {}
+N 13900 0 14420 0 {}
+N 14420 0 15020 0 {}
+N 15020 0 15260 0 {}
+N 15260 0 16100 0 {}
+N 11720 -520 12240 -520 {}
+N 12240 -520 12760 -520 {}
+N 12760 -520 13280 -520 {}
+N 13280 -520 13800 -520 {}
+N 13800 -520 14320 -520 {}
+N 14320 -520 15520 -520 {}
+N 15520 -520 15600 -520 {}

@@ -130,7 +130,7 @@ module channel_ctrl_tb;
   endtask
 
   real amplitudes[] = '{0.1, 0.3, 0.6, 0.9, 1.1, 1.6, 2.2, 3.1, 4.2, 6.1, 8.3, 10.2, 12.4, 14.5};
-  int codes[] = '{8, 9, 10, 11, 12, 14, 16, 20, 24, 32, 40, 48, 63};
+  int codes[] = '{0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 40, 55, 63};
   real spacings[] = '{4.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0, 25.0, 30.0, 40.0};
   logic [7:0] patterns[] = '{8'h00, 8'hff, 8'ha5, 8'h5a, 8'h01, 8'h02, 8'h04, 8'h08,
                               8'h10, 8'h20, 8'h40, 8'h80, 8'h3f};
@@ -183,7 +183,7 @@ module channel_ctrl_tb;
       code = codes[c];
       configure(1'b0, 1'b1, code[5:0]);
       clear_count();
-      threshold_pe = (codes[c] - 8) * 0.25;
+      threshold_pe = codes[c] * 0.25;
       expected = 0;
       foreach (amplitudes[a]) begin
         if (amplitudes[a] > threshold_pe) expected++;
@@ -197,7 +197,7 @@ module channel_ctrl_tb;
 
     // Count pulses shorter than a clock period
     $display("logic bench: short pulses");
-    configure(1'b0, 1'b1, 6'd16);
+    configure(1'b0, 1'b1, 6'd8);
     clear_count();
     widest_ns = 0.0;
     repeat (20) fire_apart(2.05, 200.0);
@@ -208,7 +208,7 @@ module channel_ctrl_tb;
 
     // Count pairs of pulses closer than a clock period
     $display("logic bench: close pairs");
-    configure(1'b0, 1'b1, 6'd12);
+    configure(1'b0, 1'b1, 6'd4);
     foreach (spacings[s]) begin
       clear_count();
       fire_apart(1.3, spacings[s]);
@@ -218,7 +218,7 @@ module channel_ctrl_tb;
         check(reference_edges == 2, $sformatf("pair %0.1f ns apart: the model made %0d edges",
                                               spacings[s], reference_edges));
     end
-    configure(1'b0, 1'b1, 6'd16);
+    configure(1'b0, 1'b1, 6'd8);
     clear_count();
     repeat (8) fire_apart(2.1, 14.0);
     #300;
@@ -227,19 +227,19 @@ module channel_ctrl_tb;
 
     // Ignore pulses while the channel is disabled
     $display("logic bench: enable");
-    configure(1'b0, 1'b0, 6'd12);
+    configure(1'b0, 1'b0, 6'd4);
     clear_count();
     repeat (5) fire_apart(2.0, 200.0);
     expect_count(0, "disabled");
     check(hit_edges == 0, $sformatf("disabled: %0d hit pulses", hit_edges));
-    configure(1'b0, 1'b1, 6'd12);
+    configure(1'b0, 1'b1, 6'd4);
     repeat (3) fire_apart(2.0, 200.0);
     expect_count(3, "enabled again");
     phases_done++;
 
     // Count while the channel is masked from the trigger
     $display("logic bench: mask");
-    configure(1'b1, 1'b1, 6'd12);
+    configure(1'b1, 1'b1, 6'd4);
     clear_count();
     repeat (4) fire_apart(2.0, 200.0);
     expect_count(4, "masked");
@@ -257,7 +257,7 @@ module channel_ctrl_tb;
 
     // Saturate the count
     $display("logic bench: saturation");
-    configure(1'b1, 1'b1, 6'd9);
+    configure(1'b1, 1'b1, 6'd1);
     clear_count();
     repeat (65530) fire_apart(0.6, 30.0);
     expect_count(65530, "before saturation");

@@ -23,8 +23,8 @@ module channel_model #(
   real  threshold_pe;
   event kick;
 
-  // Code 8 is zero threshold and each code above it adds 0.25 p.e.
-  always @(thr) threshold_pe = (real'(thr) - 8.0) * 0.25;
+  // Each code step adds 0.25 p.e. from zero
+  always @(thr) threshold_pe = real'(thr) * 0.25;
 
   always @(level_pe or threshold_pe) comp = level_pe > threshold_pe;
 

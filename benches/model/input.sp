@@ -2,7 +2,7 @@ Front-end input resistance and capacitance for the model
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=8
+.param code=0
 .param detector=1
 
 * Rin is read as the rin bench reads it, with the dark detector attached.

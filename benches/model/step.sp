@@ -2,10 +2,10 @@ Front-end step response for the model
 
 .include benches/probed.spice
 .include benches/code.spice
-.param code=14
+.param code=6
 .param step=2.5u
 
-* The step lifts the node by about one cell's peak, and code 14 keeps the
+* The step lifts the node by about one cell's peak, and code 6 keeps the
 * comparator quiet at that level as in the pulse bench. The dark detector
 * stays across the input, because the share of the input current that
 * reaches the common gate depends on the detector's impedance.
