@@ -1,21 +1,26 @@
 * Comparator trip and release against the threshold code and trim
 
 .include benches/probed.spice
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt at every node lets the comparator flips through on the
+* extracted front end, as in the channel bench
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * The cases run as slow ramps in one transient, because a DC sweep stalls
-* at every point where the comparator flips. vsweep walks through them.
+* at every point where the comparator flips, and a second transient would
+* start from an operating point that leaves the detector's bias filter
+* charging. vsweep walks through the cases.
 * Below -1.5 the code is 6 (1.5 p.e.) with no input, for the single-cell
 * pulse. From -1 to 0 the input goes from -2 to -1 uA at code 6, for the
 * gain. Each segment k (k <= v(sweep) < k + 1) then sets code k of the
 * list and ramps the input current up past the code's threshold in 2 us and
 * back down in 2 us, slow against the comparator's few nanoseconds of
-* delay. lsb_input, about one LSB at the input, only sets the ramp, which
+* delay. Segments 6 and 7 repeat code 16 with the trim at -16 and +15,
+* which the control block sets on the trim drivers. lsb_input, about one LSB at the input, only sets the ramp, which
 * leaves room for every corner and trim.
 .param lsb_input=0.63u
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vsweep sweep 0 pwl(0 -2 100n -2 101n -1 1.1u 0 25.1u 6)
+vsweep sweep 0 pwl(0 -2 100n -2 101n -1 1.1u 0 33.1u 8)
 bcode code 0 v=v(sweep) < 0 ? 6 : v(sweep) < 1 ? 1 : v(sweep) < 2 ? 2 : v(sweep) < 3 ? 4
 + : v(sweep) < 4 ? 12 : v(sweep) < 5 ? 32 : 16
 blevel level 0 v=v(sweep) < -1.5 ? 0 : v(sweep) < 0 ? -2u + (v(sweep) + 1) * 1u
@@ -40,15 +45,22 @@ rthr5 thr5_source thr5 1k
 .control
 save v(out) v(vdd) i(vprobe) v(level)
 compose codes values 1 2 4 12 32 16 16 16
-compose trims values 0 0 0 0 0 0 -16 15
-compose starts values 1.1u 5.1u 9.1u 13.1u 17.1u 21.1u 0 0
-let trip = vector(8)
-let release = vector(8)
+compose trims values 0 0 0 0 0 0 (-16) 15
+let cases = length(codes)
+let trip = vector(cases)
+let release = vector(cases)
 let threshold = vector(3)
 
-* single-cell peak, gain and every code at zero trim
-tran 1n 25.1u 0 2n
-set first_plot = $curplot
+* trim at -16 (bit 4 alone) in segment 6, then at 15 (bits 0 to 3) in segment 7
+let supply = @vdd[dc]
+alter @vtrim4[pwl] = [ 0 0 25.1u 0 25.101u $&supply 29.1u $&supply 29.101u 0 ]
+alter @vtrim0[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
+alter @vtrim1[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
+alter @vtrim2[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
+alter @vtrim3[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
+
+* one transient through every case
+tran 1n 33.1u 0 2n
 let probe = i(vprobe)
 meas tran baseline_a avg probe from=10n to=19n
 meas tran lowest_a min probe from=20n to=70n
@@ -59,50 +71,21 @@ meas tran level_low find v(level) at=0.3u
 meas tran level_high find v(level) at=1.05u
 let gain = (probe_low - probe_high) / (level_high - level_low)
 let photoelectron_a = peak_a / gain
-let mid = 0.5 * v(vdd)[0]
-set mid_level = "$&mid"
+let mid = 0.5 * supply
 let k = 0
-while k < 6
-  let start = starts[k]
+while k < cases
+  let start = 1.1u + 4u * k
   let turn = start + 2u
   let stop = start + 4u
-  meas tran trip_a find v(level) when v(out)=$mid_level rise=1 from=$&start to=$&turn
-  meas tran release_a find v(level) when v(out)=$mid_level fall=1 from=$&turn to=$&stop
+  meas tran trip_a find v(level) when v(out)=$&mid rise=1 from=$&start to=$&turn
+  meas tran release_a find v(level) when v(out)=$&mid fall=1 from=$&turn to=$&stop
   let trip[k] = trip_a
   let release[k] = release_a
-  let k = k + 1
-end
-meas tran zero_a find i(vprobe) when v(level)=0 rise=1 from=21.1u to=23.1u
-let threshold[0] = zero_a
-let supply_v = v(vdd)[0]
-set supply = "$&supply_v"
-
-* code 16 at the lowest trim (bit 4 alone), then at the highest (bits 0 to 3)
-let case = 6
-while case < 8
-  if case eq 6
-    alter vtrim4 dc = $supply
-  else
-    alter vtrim4 dc = 0
-    alter vtrim0 dc = $supply
-    alter vtrim1 dc = $supply
-    alter vtrim2 dc = $supply
-    alter vtrim3 dc = $supply
+  if k ge 5
+    meas tran zero_a find i(vprobe) when v(level)=0 rise=1 from=$&start to=$&turn
+    let threshold[k - 5] = zero_a
   end
-  alter @vsweep[pwl] = [ 0 5 4u 6 ]
-  tran 1n 4u 0 2n
-  meas tran trip_a find v(level) when v(out)=$mid_level rise=1 from=0 to=2u
-  meas tran release_a find v(level) when v(out)=$mid_level fall=1 from=2u to=4u
-  meas tran zero_a find i(vprobe) when v(level)=0 rise=1 from=0 to=2u
-  set trip_value = "$&trip_a"
-  set release_value = "$&release_a"
-  set zero_value = "$&zero_a"
-  destroy $curplot
-  setplot $first_plot
-  let trip[case] = $trip_value
-  let release[case] = $release_value
-  let threshold[case - 5] = $zero_value
-  let case = case + 1
+  let k = k + 1
 end
 
 * photoelectron at the input, from the peak and the gain
@@ -113,7 +96,7 @@ echo "photoelectron_ua = $&photoelectron_ua"
 * release as a share of the trip point, in every case
 let release_pct = 100 * release / trip
 let k = 0
-while k < 8
+while k < cases
   let code = codes[k]
   let trim = trims[k]
   let trip_pe = trip[k] / photoelectron_a

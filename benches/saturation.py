@@ -68,6 +68,7 @@ RULES = (
     # is about one threshold voltage at any bias and tells nothing
     rule("dac", "reference and unit source", "threshold_dac", "pmos", "bias", diodes=False),
     rule("dac", "current sink", "threshold_dac", "nmos", "drive"),
+    rule("dac", "hysteresis copy", "threshold_dac", "nmos", "hyst_bias", diodes=False),
 )
 
 

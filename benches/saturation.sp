@@ -2,7 +2,7 @@ Idle operating point for the saturation margins
 
 .include benches/probed.spice
 .include benches/code.spice
-.param code=14
+.param code=6
 
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 amp=0

@@ -1084,26 +1084,29 @@ C {devices/lab_pin.sym} 14600 -300 0 1 {name=l264 lab=out_gate5}
 T {Copy 5, 32 half units} 14210 -770 0 0 0.3 0.3 {}
 T {each copy follows its bit's own
 inverters, as the bit's source} 11610 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 15700 -300 0 0 {name=MHHA l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 15940 -300 0 1 {name=MHHB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 15720 -270 15820 -270 {}
-N 15820 -270 15920 -270 {}
-N 15820 -270 15820 -200 {}
-C {devices/lab_wire.sym} 15820 -200 1 0 {name=l265 lab=hyst_sum}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15700 -300 0 0 {name=MHHA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 15720 -300 15820 -300 {}
-N 15820 -300 15920 -300 {}
-C {devices/lab_pin.sym} 15820 -300 3 0 {name=l266 lab=vss}
-N 15920 -330 15920 -380 {}
-C {devices/lab_pin.sym} 15920 -380 1 0 {name=l267 lab=vdd}
+C {devices/lab_pin.sym} 15820 -300 3 0 {name=l265 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15920 -460 0 0 {name=MHHD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 15940 -490 15940 -600 {}
+N 15940 -490 16000 -490 {}
+N 16000 -490 16000 -430 {}
+N 16000 -430 15940 -430 {}
+C {devices/lab_pin.sym} 15940 -460 3 0 {name=l266 lab=vss}
+N 15900 -460 15860 -460 {}
+C {devices/lab_pin.sym} 15860 -460 0 0 {name=l267 lab=hold_n}
+T {half-size dummy, takes back
+the charge that MHHA leaves
+on hyst as it opens} 15980 -420 0 0 0.2 0.2 {}
 N 15600 -520 15600 -160 {}
-N 15600 -160 15820 -160 {}
-N 15820 -160 15820 -200 {}
+N 15600 -160 15720 -160 {}
+N 15720 -160 15720 -270 {}
+C {devices/lab_wire.sym} 15600 -160 0 0 {name=l268 lab=hyst_sum}
 N 15680 -300 15640 -300 {}
-C {devices/lab_pin.sym} 15640 -300 0 0 {name=l268 lab=hold_buffer}
-N 15960 -300 16000 -300 {}
-C {devices/lab_pin.sym} 16000 -300 0 1 {name=l269 lab=hold_n}
+C {devices/lab_pin.sym} 15640 -300 0 0 {name=l269 lab=hold_buffer}
 N 15720 -330 15720 -600 {}
-N 15720 -600 16100 -600 {}
+N 15720 -600 15940 -600 {}
+N 15940 -600 16100 -600 {}
 N 16100 -600 16300 -600 {}
 C {sg13g2_pr/cap_cpara.sym} 16100 -540 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
 N 16100 -600 16100 -570 {}
@@ -1112,8 +1115,13 @@ C {sg13g2_pr/cap_cpara.sym} 15520 -400 0 0 {name=C6 model=cparasitic C=10f spice
 N 15520 -520 15520 -430 {}
 C {devices/lab_pin.sym} 15520 -370 1 0 {name=l270 lab=vss}
 T {Hold steering} 15410 -1000 0 0 0.3 0.3 {}
-T {hyst_sum flows into hyst while hold is high,
-and to vdd otherwise, so every copy keeps its drain} 15410 -770 0 0 0.2 0.2 {}
+T {hyst_sum flows into hyst while hold is high. Otherwise
+the copies pull it to vss, so that closing the switch
+draws charge out of hyst and helps the decision.} 15410 -770 0 0 0.2 0.2 {}
+T {no path from vdd: a
+hyst_sum held above the
+node would push charge
+back against the decision} 15780 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 15000 -100 0 0 {name=MHIA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 15000 -300 0 0 {name=MHIB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 14980 -300 14960 -300 {}

@@ -57,8 +57,9 @@ XCO gate vss cap_cmim w=12u l=12u m=1
 XCW2 gate vss cparasitic C=30f
 .ends
 
-.subckt threshold_dac vdd vss vref thr0 thr1 thr2 thr3 thr4 thr5 out iref
-*.PININFO vdd:B vss:B vref:I thr0:I thr1:I thr2:I thr3:I thr4:I thr5:I out:O iref:I
+.subckt threshold_dac vdd vss vref thr0 thr1 thr2 thr3 thr4 thr5 trim0 trim1 trim2 trim3 trim4 hold out hyst iref
+*.PININFO vdd:B vss:B vref:I thr0:I thr1:I thr2:I thr3:I thr4:I thr5:I trim0:I trim1:I trim2:I trim3:I trim4:I
+*+ hold:I out:O hyst:O iref:I
 XMB[1] iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XMA4 drive mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMN[1] bias drive vss vss sg13_lv_nmos w=12u l=4u ng=1 m=1
@@ -66,7 +67,10 @@ XMD[2] bias bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 XMD[1] bias bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 XMR[2] sense bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 XMR[1] sense bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-XMP[1] out drive vss vss sg13_lv_nmos w=12u l=4u ng=1 m=1
+XMT4 trim_sink drive vss vss sg13_lv_nmos w=12u l=4u ng=1 m=1
+XMHP hyst_bias bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+XMHR[1] hyst_bias hyst_bias vss vss sg13_lv_nmos w=1.5u l=4u ng=1 m=1
+XMH1[0] hyst_sink1 hyst_bias vss vss sg13_lv_nmos w=1.5u l=4u ng=1 m=1
 XMU0 source0 bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 XMS0A out out_gate0 source0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMU1[1] source1 bias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1

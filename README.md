@@ -1,6 +1,6 @@
 # gon_sipm_readout
 
-gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a PET detector-module chip on IHP SG13G2. A regulated common-gate current amplifier holds its input at 0.3 V with an input resistance of a few ohms, so a 3x3 mm, 3600-cell SiPM recovers from a single cell in about 30 ns. A PMOS mirror amplifies the current four times into a current-mode discriminator, whose threshold a 6-bit DAC sets in quarter photoelectrons. The channel works from 1.08 to 1.32 V and from -40 to 85 C.
+gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a PET detector-module chip on IHP SG13G2. A regulated common-gate current amplifier holds its input at 0.3 V with an input resistance of a few ohms, so a 3x3 mm, 3600-cell SiPM recovers from a single cell in about 30 ns. A PMOS mirror amplifies the current four times into a current-mode discriminator, whose threshold a 6-bit DAC sets in quarter photoelectrons from zero, with a signed 5-bit offset trim and a hysteresis of half the threshold. The channel works from 1.08 to 1.32 V and from -40 to 85 C.
 
 ```
             vref (0.3 V)
@@ -16,7 +16,9 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
                                       | base (sinks 4 Ib)        | out (sources 4 (Ib - isig))
                                       +------------+-------------+
                                                    | node
-  vref, thr[5:0] --> threshold_dac ----------------+--> comparator --> out
+  vref, thr[5:0], trim[4:0] --> threshold_dac -----+--> comparator --+--> out
+                                  ^   hyst --------+                 |
+                                  +------------------- hold ---------+
   bias (beta multiplier, start-up) --> reference currents for every block
 ```
 
@@ -129,8 +131,8 @@ Write the datasheet from the last whole sign-off run:
 | regulator | folded-cascode OTA with a PMOS input pair and an Rz-Cc lead network, drives the common-gate gate | vdd vss sense vref gate iref |
 | input_stage | common-gate NMOS, 100 uA input sink, 400 uA baseline sink with a regulated cascode, overflow path, Kelvin sense line from the pad | vdd vss in sense gate drain base iref |
 | gain_mirror | low-voltage cascode PMOS mirror 1:4 from five equal units | vdd vss in out iref |
-| threshold_dac | vref across rppd as the reference, six binary-weighted PMOS sources steered by their own inverters, 8-LSB pedestal sink | vdd vss vref thr0 .. thr5 out iref |
-| comparator | Traff current comparator with a shunt resistor for a defined input resistance, about 3.5 uA of hysteresis while the output is high, buffer | vdd vss in out |
+| threshold_dac | vref across rppd as the reference, six binary-weighted PMOS sources steered by their own inverters, a two's complement trim of quarter-LSB sources and a 4-LSB sink, and NMOS copies of half the threshold bits steered into hyst while hold is high | vdd vss vref thr0 .. thr5 trim0 .. trim4 hold out hyst iref |
+| comparator | Traff current comparator with a shunt resistor for a defined input resistance, output buffer, and a separate buffer that gives its decision to the DAC as hold | vdd vss in out hold |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
@@ -164,7 +166,7 @@ The configuration register resets to the highest threshold, disabled and masked:
 |---|---|---|---|
 | 7 | mask | 1 | removes the channel from the hit output (the channel is still counted) |
 | 6 | enable | 0 | counts comparator edges while set, and drives the enable output |
-| 5:0 | thr | 63 | threshold code (code 8 is zero threshold, and each code above it adds 0.25 p.e.) |
+| 5:0 | thr | 63 | threshold code, 0.25 p.e. a step from zero |
 
 A read command loads the readout register, which is shifted out on sdo:
 

@@ -4,7 +4,7 @@ The channel controller is the digital part of one readout channel, and the eight
 
 The controller runs on the chip's 40 MHz reference clock, the rate at which a PET readout chip distributes its TDC reference and runs its configuration bus. Counting does not depend on this clock. Every comparator edge is caught ahead of the synchroniser by a small counter that the comparator output clocks itself, so pulses much shorter than the 25 ns clock period are counted, and so are two pulses within one period.
 
-The enable bit is an output of the controller only. No analog block uses it yet, because the bias, regulator, DAC and comparator have no power-down input, so a disabled channel still draws its full current. It only stops counting and holds its hit output low.
+The channel's offset trim, trim[4:0], has no field in the configuration register yet, so the testbenches drive it at zero (the untrimmed channel). The enable bit is an output of the controller only. No analog block uses it yet, because the bias, regulator, DAC and comparator have no power-down input, so a disabled channel still draws its full current. It only stops counting and holds its hit output low.
 
 ## Ports
 
@@ -43,9 +43,9 @@ The configuration register is written by the write command.
 |---|---|---|---|
 | 7 | mask | 1 | removes the channel from the hit output (the channel is still counted) |
 | 6 | enable | 0 | counts comparator edges while set, and drives the enable output |
-| 5:0 | thr | 63 | threshold code (code 8 is zero threshold, and each code above it adds 0.25 p.e.) |
+| 5:0 | thr | 63 | threshold code, 0.25 p.e. a step from zero |
 
-The reset state is the highest threshold (13.75 p.e.), disabled and masked, so that a channel that is enabled before it is configured cannot flood the trigger. For the offset-trim search, set enable and mask together. The channel then counts its fires without triggering the chip.
+The reset state is the highest threshold (15.75 p.e.), disabled and masked, so that a channel that is enabled before it is configured cannot flood the trigger. For the offset-trim search, set enable and mask together. The channel then counts its fires without triggering the chip.
 
 The readout register holds the word captured by the last read command.
 

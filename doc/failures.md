@@ -44,6 +44,8 @@ Holding 0.6 V would need about 80 pF on the input, which costs area, noise and t
 
 With the tap at the common-gate source, the wiring from the pad to that source lies outside the regulation loop and adds 0.14 Ohm at tt and 0.17 Ohm at ss_hot in series with the input. The tap stays at the `in` label, because there the loop holds the voltage at the point where the detector's current enters.
 
+**Cascode amplifier pair 31 mV in triode at ff_hot.** The pair MA1/MA2's Vsd is 0.3 V plus its Vsg minus the Vgs of the NMOS loads MA3/MA4, which at 2u/4u run at 0.51 V. Resizing the pair alone (8u/0.8u) left it 17 mV from triode and took the margin from the tail. The loads were widened to 4u/4u, with MA5 at 16u/4u to stay four load units, and the pair has 85 mV or more at every corner with the baseline cascode loop's margin at 56 to 65 degrees.
+
 ## Threshold DAC
 
 **Swapped PMOS drain and source.** The first DAC netlist had drain and source of every PMOS exchanged, because the schematic placed PMOS pins in source-first order. Reading the netlist device by device found it, and the pins were corrected.
@@ -54,9 +56,24 @@ With the tap at the common-gate source, the wiring from the pad to that source l
 
 **DNL deck lost its vectors.** Vectors made after an `op` belong to that analysis's plot and vanish at the next one. The deck now keeps its results in the plot of the first analysis and copies each operating point into it.
 
+**Hysteresis copy at 29% instead of half.** The first copies of half the threshold bits were NMOS devices of 1.5u/4u on the DAC's own drive gate, one eighth of the 12u/4u reference sink MN. At that width the narrow-width effect raises their threshold, and a DAC-alone bench at tt read 0.74 uA instead of 1.27 uA a copy, a ratio of 0.29 at every code. The copies now mirror a diode of two copies of their own size, fed by one DAC unit (MHP, MHR[1:0]), which gives 0.53 of the threshold current from code 1 to 63 and takes the copies' gates off the reference loop's drive node.
+
+**Port order of the redrawn DAC.** After the trim and hysteresis were drawn, the netlister listed the ports in the order in which the pins stand in the file, so the subcircuit read `... iref out hyst trim0 ...` while the channel instantiated it as `... trim4 hold out hyst iref`. The DAC then gave no current, and a transient bench showed trip points near 0.1 p.e. at every code. netgen had matched the new netlist against the hand-written one by pin name, which hid it. The pins are now placed in the file in the order of the subcircuit.
+
+**Timestep too small at every comparator flip.** The hysteresis switch first steered hyst_sum either into the comparator input or to vdd through an NMOS follower, which held hyst_sum at 0.79 V against 0.56 V at the comparator input (tt, extracted front end). Each time hold rose, that charge was pushed into the comparator input against its decision, and the channel bench (20.004 us, the first cell) and a slow-ramp bench (at the trip point of code 1) both stopped with "timestep too small". The path to vdd was removed, so the copies pull hyst_sum to vss while hold is low, and closing the switch draws charge out of the comparator input, which helps the decision. The same slow-ramp bench then passed the trip point.
+
+**DC sweeps of a comparator with hysteresis.** A bench that swept the input with `.dc` up and down at each code spent minutes at every point where the comparator flips, with gmin and source stepping and a transient operating point each time, and separate sweeps each started with gmin stepping on the extracted front end. The hysteresis bench now runs its cases as slow ramps (2 us up and 2 us down) in one transient.
+
 ## Gain mirror
 
-**Main devices near triode at ss_cold.** The first replica bias left the mirror's main devices at 0.12 V Vsd at ss_cold. The replica's main device was narrowed to 1.6u and the cascodes widened to 160u, which gives 0.17 to 0.24 V across corners.
+**Main devices near triode at ss_cold.** The first replica bias left the mirror's main devices at 0.12 V Vsd at ss_cold. The replica's main device was narrowed to 1.6u and the cascodes widened to 160u, which was taken to give 0.17 to 0.24 V across corners.
+
+**Replica in triode, units 7 mV from it.** An operating-point reading of every device showed that the figures above were wrong: MR1 (1.6u/0.5u) sat 58 to 90 mV in triode at every corner and the main units only 7.5 mV out of it at ss_cold (idle channel, `show` of vds and vdss on the schematic). The units' Vsd is Vsg(MR1) minus Vsg(cascode), and MR1's own Vsd is Vsg(MR1) minus Vsg(MR2), so three attempts were needed:
+1. MR1 narrowed at 0.5 um (1.2u, 1.0u, 0.8u): the units moved out of triode, but a narrow MR1 runs at a high overdrive, its Vsg grows toward ff_hot, and there the input cascode MC0 went 24 to 63 mV into triode. MR1 itself stayed in triode.
+2. MR1 shortened to 0.2 um, where its higher threshold makes its Vsg follow the cascodes' over the corners (0.65u/0.2u).
+3. MR2 widened to 48u in four fingers with its bulk on its own source in an n-well of its own, so that MR1 saturates, and the cascodes grown to 140u/0.35u for a lower Vdsat at ff_hot.
+
+Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the saturation bench), mirror_systematic reads 0.070 p.e. at ff_cold instead of 0.126, and the rise at ss_cold fell from 9.52 to 9.37 ns. The old ratio error came from the 0.25 um cascodes passing about 2% of the 0.24 V between the input unit's drain and the node to the main drains, which the units, close to triode, turned into 0.31% of their current.
 
 **Gain-stage PMOS drains on vdd.** A slip in the comparator schematic tied two PMOS drains to vdd. Reading the netlist found it before any result was taken.
 
