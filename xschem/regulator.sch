@@ -14,22 +14,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 250 0 0 {name=MB0 l=2u w=8u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MB1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MB2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=MB3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MB4 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MB4 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=MB5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=MB6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=MB6 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -620 0 0 {name=MP0 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -400 0 0 {name=MP1 l=0.2u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 1 {name=MP2 l=0.2u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 250 0 1 {name=MN1 l=2u w=224u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=MN2 l=2u w=224u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -250 0 1 {name=MN3 l=0.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=MN4 l=0.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -800 0 1 {name=MP3 l=0.8u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MP4 l=0.8u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -620 0 1 {name=MP5 l=0.4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -620 0 0 {name=MP6 l=0.4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -250 0 1 {name=MN3 l=0.35u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=MN4 l=0.35u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -800 0 1 {name=MP3 l=0.85u w=104u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MP4 l=0.85u w=104u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -620 0 1 {name=MP5 l=0.25u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -620 0 0 {name=MP6 l=0.25u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=RZ w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CC model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1900 -300 0 0 {name=CO model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2050 -300 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
@@ -214,12 +214,12 @@ T {wire load
 estimate} -120 190 0 0 0.2 0.2 {}
 T {tail reference,
 10 uA per finger} 190 -710 0 0 0.2 0.2 {}
-T {leaves 0.15 V across
-top PMOS} 540 -880 0 0 0.2 0.2 {}
+T {short diode keeps the top
+pair 35 mV out of triode} 540 -880 0 0 0.2 0.2 {}
 T {10 uA to
 cascode diode} 740 -700 0 0 0.2 0.2 {}
-T {long diode puts fold
-node near 0.2 V} 690 380 0 0 0.2 0.2 {}
+T {long, narrow diode keeps the
+fold node up for MN1 at ss_cold} 690 380 0 0 0.2 0.2 {}
 T {wire load
 estimates} 620 -40 0 0 0.2 0.2 {}
 T {Input pair} 900 -1060 0 0 0.3 0.3 {}
@@ -230,13 +230,14 @@ for low noise} 760 -520 0 0 0.2 0.2 {}
 T {gm 3 mS at 160 uA
 for low noise} 1060 -340 0 0 0.2 0.2 {}
 T {Folded cascode} 1300 -1060 0 0 0.3 0.3 {}
-T {Vsd 0.15 V keeps
-0.85 V output swing} 1690 -880 0 0 0.2 0.2 {}
-T {cascode, wide
-for low Vdsat} 1690 -560 0 0 0.2 0.2 {}
-T {wide for low Vdsat
-at 120 uA} 1690 -190 0 0 0.2 0.2 {}
-T {280 uA, leaves 120 uA
+T {Vdsat 0.12 V at ss_cold, gate
+area puts the mirror pole where
+it halves the pad-only loop gain} 1690 -880 0 0 0.2 0.2 {}
+T {wide and short, saturated
+at ff_hot under the mirror} 1690 -560 0 0 0.2 0.2 {}
+T {short, for a small
+fold-node capacitance} 1690 -190 0 0 0.2 0.2 {}
+T {270 uA, leaves 90 uA
 per cascode, long L} 1690 310 0 0 0.2 0.2 {}
 T {Output and compensation} 1850 -1060 0 0 0.3 0.3 {}
 T {rolls gain off
@@ -244,7 +245,7 @@ near 150 MHz} 1920 -200 0 0 0.2 0.2 {}
 T {wire load
 estimate} 2070 -200 0 0 0.2 0.2 {}
 T {about 2.1 kOhm, lead
-zero near 55 MHz} 2230 -400 0 0 0.2 0.2 {}
-T {1.35 pF sets GBW with
+zero near 65 MHz} 2230 -400 0 0 0.2 0.2 {}
+T {1.2 pF sets GBW with
 pair gm, for the rise
 at ss_cold} 2230 -40 0 0 0.2 0.2 {}
