@@ -68,8 +68,11 @@ RULES = (
     # is about one threshold voltage at any bias and tells nothing
     rule("dac", "reference and unit source", "threshold_dac", "pmos", "bias", diodes=False),
     rule("dac", "current sink", "threshold_dac", "nmos", "drive"),
-    rule("dac", "hysteresis copy", "threshold_dac", "nmos", "hyst_bias", diodes=False),
 )
+
+# The hysteresis copies are left out: while the comparator is low they pull
+# their switch node to vss by design, and the hysteresis bench's release
+# rows judge them while they conduct
 
 
 @dataclasses.dataclass(frozen=True)

@@ -51,7 +51,7 @@ def test_schematic_devices():
         "input_stage": sorted(["xmcg", "xms0", "xms[2]", "xms[1]", "xmc0"]),
         "gain_mirror": sorted(["xma0", "xma[1]", "xmc0", "xmc[1]", "xmr1", "xmr2"]),
         "regulator": sorted(["xmp0", "xmp1", "xmp2", "xmn1", "xmn2", "xmn3", "xmn4", "xmp3", "xmp4", "xmp5", "xmp6"]),
-        "dac": sorted(["xmr[2]", "xmr[1]", "xmu0", "xmu1[1]", "xmu1[0]", "xmn[1]", "xmt4", "xmhp", "xmh1[0]"]),
+        "dac": sorted(["xmr[2]", "xmr[1]", "xmu0", "xmu1[1]", "xmu1[0]", "xmn[1]", "xmt4", "xmhp"]),
     }
 
 
