@@ -3,14 +3,15 @@
 .include benches/probed.spice
 .option method=gear reltol=1e-4
 
-* Every code by a DC sweep of one code voltage that sets the six bit drivers,
-* so that each operating point starts from the one before. Separate operating
-* points from zero needed gmin stepping on the extracted front end, about ten
-* times slower. Code 6 (1.5 p.e.) stands during the single-cell pulse, where
-* the comparator stays quiet with its input near the working point.
+* A short transient takes the single-cell peak at code 6 (1.5 p.e.), where
+* the comparator stays quiet with its input near the working point. A second
+* one, from the same start, walks the code from 0 to 63, 50 ns a code, and
+* each code's current is the mean over the last 15 ns of its step. A DC
+* sweep of the codes needed gmin stepping at every point on the extracted
+* front end.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vcode code 0 6
+vcode code 0 pwl(0 6 250n 6 300n -0.5 3.5u 63.5)
 bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
@@ -32,16 +33,29 @@ tran 0.02n 70n 0 0.2n
 let probe = i(vprobe)
 meas tran baseline_a avg probe from=10n to=19n
 meas tran lowest_a min probe from=20n to=70n
-let peak_ua = (baseline_a - lowest_a) * 1e6
-echo "peak_ua = $&peak_ua"
-set peak = "$&peak_ua"
+let peak_value = (baseline_a - lowest_a) * 1e6
+set peak = "$&peak_value"
+echo "peak_ua = $peak"
+destroy $curplot
 
-* every code in one sweep
-dc vcode 0 63 1
-let current = i(vprobe)
+* every code in one transient
+tran 0.1n 3.5u 0 2n
+let probe = i(vprobe)
+
+* mean current of each code over the end of its step
+let current = vector(64) * 0
+let codes_taken = 0
+let k = 0
+while k < 64
+  let from = 300n + k * 50n + 33n
+  let to = from + 15n
+  meas tran code_a avg probe from=$&from to=$&to
+  let current[k] = code_a
+  let codes_taken = codes_taken + 1
+  let k = k + 1
+end
 
 * step, linearity and range, only from a complete set of codes
-let codes_taken = length(current)
 if codes_taken ne 64
   echo "dac bench: the sweep gave $&codes_taken of 64 codes"
 else
@@ -61,6 +75,11 @@ else
 end
 
 * Write the code sweep for the datasheet
+set source = $curplot
+setplot new
+let code = vector(64)
+setscale code
+let current = {$source}.current
 set wr_singlescale
 set wr_vecnames
 wrdata dac_codes.txt current

@@ -97,7 +97,7 @@ Second review
      - The DAC can only raise the threshold, so a channel with a positive offset above the wanted threshold cannot be trimmed.
      - serious
      - A pedestal sink of 8 LSB from the DAC's own reference, so code 8 is zero threshold and offsets of either sign can be trimmed.
-     - Threshold bench at code 12 and channel bench at codes 10, 14 and 20. Fixed.
+     - Threshold bench at code 12 and channel bench at codes 10, 14 and 20. Replaced by the signed trim of entry P1 below.
    * - S2
      - Capacitance-only extraction hides wire and via resistance between the input pin and the sense tap, which adds directly to the input resistance.
      - serious
@@ -183,3 +183,56 @@ reading.
      - minor
      - Drawn with cap_cmim_draw directly at its full size.
      - LVS of the input stage.
+
+Review of the built specification and of the plan after it
+-----------------------------------------------------------
+
+The built specification was reviewed by a whole CI run on a clean clone,
+by reading every netlist, bench and layout script, and by single-corner
+runs of copies of the benches. The plan for the threshold edge was then
+read against the landed netlists and the last run's figures. The entries
+below are those that the threshold code, the trim, the hysteresis and the
+saturation of the front end answer; the others wait for the power-down,
+controller and noise work, and the figures of the status column come from
+the whole run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - A2
+     - The gain mirror's replica MR1 is in triode at every corner and the main units sit 7 mV from triode at ss_cold.
+     - serious
+     - MR1 at 0.65u/0.2u, MR2 at 48u with its bulk on its own source, cascodes at 140u/0.35u (three recorded attempts in doc/failures.md).
+     - Bench saturation, row saturation_margin (at least 20 mV at every corner); row mirror_systematic of signoff/gain_mirror.toml, now met; row rise_time.
+   * - A3
+     - The regulator's top PMOS pair is in triode at every corner, so the input resistance is set by the DC gain; the cascode amplifier's pair in the input stage is 31 mV in triode at ff_hot.
+     - serious
+     - Regulator pair at 104u/0.85u with a new cascode bias and a smaller folding node; the amplifier's loads widened to 4u/4u.
+     - Row saturation_margin; rows input_resistance, phase_margin, phase_margin_no_detector (now met) and base_cascode_margin at every corner.
+   * - A4
+     - The comparator's fixed 3.5 uA hysteresis exceeds a 0.25 p.e. threshold, so the output can stay high after an event, and no row counts that.
+     - serious
+     - The comparator gives its decision as hold, and the DAC removes a copy of half the threshold current from the comparator input while hold is high. The retrigger bench counts an output still high 150 ns after an event.
+     - Bench hysteresis, rows release_low and release_high (25 to 80% of the trip point at codes 1, 2, 4, 12, 32 and at trim -16 and 15, every corner); rows stuck_half_pe and stuck_one_pe.
+   * - A5
+     - The overload bench runs at zero threshold and never looks at the comparator output, so a comparator stuck after the event passes.
+     - serious
+     - The bench runs at code 2 (0.5 p.e.) and takes recovery from exactly one output edge in each test cell's window.
+     - Row overload_recovery at every corner.
+   * - P1
+     - A hysteresis copied from the code current follows the code, not the threshold, while the 8-LSB pedestal stands.
+     - serious
+     - Unsigned code thr[5:0] from zero and a signed trim trim[4:0] of quarter LSB (-16 to 15) in place of the pedestal; the copy is of the threshold bits alone.
+     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down.
+   * - P2
+     - A hysteresis current that joins the node ahead of the benches' ammeter would enter the DAC bench's step and DNL.
+     - serious
+     - The copy leaves the DAC through its own port hyst, which the benches join on the comparator's side of the ammeter.
+     - Rows dac_step, dnl and dnl_mismatch.
+

@@ -9,12 +9,12 @@ VDD = 1.2
 
 
 def resistor_dac(weights, pulse=5e-6):
-    """Bits of a swept code voltage through resistors into the 0 V probe, plus a signal dip."""
+    """Bits of a stepped code voltage through resistors into the 0 V probe, plus a signal dip."""
     bits = "\n".join(f"bthr{k} thr{k} 0 v={VDD} * (floor((v(code) + 0.5) / {2 ** k}) - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))"
                       for k in range(6))
     resistors = "\n".join(f"r{k} thr{k} node {VDD / (weight * LSB):.6e}" for k, weight in enumerate(weights))
     return f"""
-vcode code 0 14
+vcode code 0 pwl(0 6 250n 6 300n -0.5 3.5u 63.5)
 {bits}
 {resistors}
 vprobe node 0 0
@@ -68,3 +68,17 @@ def test_missing_probe_gives_no_figure():
     circuit = resistor_dac([1, 2, 4, 8, 16, 32]).replace("vprobe node 0 0", "rprobe node 0 1")
     figures, _ = run(circuit, measurement("dac.sp"))
     assert "dnl_lsb" not in figures
+
+
+def test_codes_written_for_the_datasheet(tmp_path):
+    import subprocess
+    from decks import ROOT
+    deck = f"known-answer circuit\n{resistor_dac([1, 2, 4, 8, 16, 32])}\n.control\n{measurement('dac.sp')}\n.endc\n.end\n"
+    (tmp_path / "case.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, timeout=300)
+    lines = (tmp_path / "dac_codes.txt").read_text().splitlines()
+    print(lines[:3])
+    assert lines[0].split() == ["code", "current"]
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    assert [row[0] for row in rows] == list(range(64))
+    assert rows[5][1] == pytest.approx(5 * LSB, rel=1e-3)

@@ -146,7 +146,7 @@ def test_largest_model_difference(case, stand_in, monkeypatch, peaks, worst):
 def write_dac(runs, steps, dnl):
     current = -20e-6 + 2.5e-6 * np.concatenate([[0], np.cumsum(steps)])
     folder = runs / "readout" / "spec" / "dac" / "tt"
-    (folder / "dac_codes.txt").write_text(" v-sweep current\n" + "".join(f" {k} {i:.10e}\n" for k, i in enumerate(current)))
+    (folder / "dac_codes.txt").write_text(" code current\n" + "".join(f" {k} {i:.10e}\n" for k, i in enumerate(current)))
     log = (folder / "run.log").read_text().replace("dnl_lsb = 0.3", f"dnl_lsb = {dnl}")
     (folder / "run.log").write_text(log)
 

@@ -352,8 +352,8 @@ def dac_section(runs, plot):
         folder = run.bench_folder("dac", corner)
         figures = run.figures("dac", corner)
         log = folder / "run.log"
-        curve = read_curve(folder / "dac_codes.txt", ["v-sweep", "current"])
-        codes = curve["v-sweep"]
+        curve = read_curve(folder / "dac_codes.txt", ["code", "current"])
+        codes = curve["code"]
         if len(codes) != 64 or not np.allclose(codes, np.arange(64)):
             raise DatasheetError(f"{shown(folder / 'dac_codes.txt')} does not hold codes 0 to 63")
         current = curve["current"]

@@ -20,7 +20,7 @@ C {devices/ipin.sym} -200 500 0 0 {name=p23 lab=trim3}
 C {devices/ipin.sym} -200 540 0 0 {name=p24 lab=trim4}
 C {devices/ipin.sym} -200 600 0 0 {name=p25 lab=hold}
 C {devices/opin.sym} 10960 -450 0 0 {name=p10 lab=out}
-C {devices/opin.sym} 16300 -600 0 0 {name=p13 lab=hyst}
+C {devices/opin.sym} 16540 -600 0 0 {name=p13 lab=hyst}
 C {devices/ipin.sym} -200 -200 0 0 {name=p11 lab=iref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 1 {name=MB[5:1] l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -33,7 +33,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 1 {name=MA3 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 0 {name=MA4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1060 -200 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -100 0 0 {name=MN[2:1] l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R1 w=2e-6 l=90.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R1 w=2e-6 l=88.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1410 -480 1 0 {name=R2 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1360 -300 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1720 -300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
@@ -572,8 +572,8 @@ T {DAC unit,
 8 in the diode} 1120 -700 0 0 0.2 0.2 {}
 T {DAC unit,
 10 into R1} 1560 -720 0 0 0.2 0.2 {}
-T {0.3 V / 25.4 uA, 10 LSB
-of 0.25 p.e. (10.03 uA peak, tt)} 1540 -230 0 0 0.2 0.2 {}
+T {0.3 V / 25.9 uA, 10 LSB
+of 0.25 p.e. (10.36 uA peak, tt)} 1540 -230 0 0 0.2 0.2 {}
 T {loop-break point
 for the loop bench} 1320 -560 0 0 0.2 0.2 {}
 T {gate line
@@ -1084,44 +1084,51 @@ C {devices/lab_pin.sym} 14600 -300 0 1 {name=l264 lab=out_gate5}
 T {Copy 5, 32 half units} 14210 -770 0 0 0.3 0.3 {}
 T {each copy follows its bit's own
 inverters, as the bit's source} 11610 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 15700 -300 0 0 {name=MHHA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 15720 -300 15820 -300 {}
-C {devices/lab_pin.sym} 15820 -300 3 0 {name=l265 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 15920 -460 0 0 {name=MHHD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 15940 -490 15940 -600 {}
-N 15940 -490 16000 -490 {}
-N 16000 -490 16000 -430 {}
-N 16000 -430 15940 -430 {}
-C {devices/lab_pin.sym} 15940 -460 3 0 {name=l266 lab=vss}
-N 15900 -460 15860 -460 {}
-C {devices/lab_pin.sym} 15860 -460 0 0 {name=l267 lab=hold_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15940 -300 0 0 {name=MHHA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 15960 -300 16060 -300 {}
+C {devices/lab_pin.sym} 16060 -300 3 0 {name=l265 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16160 -460 0 0 {name=MHHD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 16180 -490 16180 -600 {}
+N 16180 -490 16240 -490 {}
+N 16240 -490 16240 -430 {}
+N 16240 -430 16180 -430 {}
+C {devices/lab_pin.sym} 16180 -460 3 0 {name=l266 lab=vss}
+N 16140 -460 16100 -460 {}
+C {devices/lab_pin.sym} 16100 -460 0 0 {name=l267 lab=hold_n}
 T {half-size dummy, takes back
 the charge that MHHA leaves
-on hyst as it opens} 15980 -420 0 0 0.2 0.2 {}
-N 15600 -520 15600 -160 {}
-N 15600 -160 15720 -160 {}
-N 15720 -160 15720 -270 {}
-C {devices/lab_wire.sym} 15600 -160 0 0 {name=l268 lab=hyst_sum}
-N 15680 -300 15640 -300 {}
-C {devices/lab_pin.sym} 15640 -300 0 0 {name=l269 lab=hold_buffer}
-N 15720 -330 15720 -600 {}
-N 15720 -600 15940 -600 {}
-N 15940 -600 16100 -600 {}
-N 16100 -600 16300 -600 {}
-C {sg13g2_pr/cap_cpara.sym} 16100 -540 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-N 16100 -600 16100 -570 {}
-N 16100 -510 16100 0 {}
-C {sg13g2_pr/cap_cpara.sym} 15520 -400 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-N 15520 -520 15520 -430 {}
-C {devices/lab_pin.sym} 15520 -370 1 0 {name=l270 lab=vss}
-T {Hold steering} 15410 -1000 0 0 0.3 0.3 {}
-T {hyst_sum flows into hyst while hold is high. Otherwise
-the copies pull it to vss, so that closing the switch
-draws charge out of hyst and helps the decision.} 15410 -770 0 0 0.2 0.2 {}
-T {no path from vdd: a
-hyst_sum held above the
-node would push charge
-back against the decision} 15780 -380 0 0 0.2 0.2 {}
+on hyst as it opens} 16220 -420 0 0 0.2 0.2 {}
+N 15840 -520 15840 -160 {}
+N 15840 -160 15960 -160 {}
+N 15960 -160 15960 -270 {}
+C {devices/lab_wire.sym} 15840 -160 0 0 {name=l268 lab=hyst_sum}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16120 -100 0 0 {name=MHHC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 16140 -130 16140 -160 {}
+N 16140 -160 15960 -160 {}
+N 16140 -100 16140 -70 {}
+N 16140 -70 16140 0 {}
+N 16100 -100 16060 -100 {}
+C {devices/lab_pin.sym} 16060 -100 0 0 {name=l269 lab=hold_clear}
+T {holds hyst_sum at vss while
+hold is low, closes after
+MHHA opens} 16160 -60 0 0 0.2 0.2 {}
+N 15920 -300 15880 -300 {}
+C {devices/lab_pin.sym} 15880 -300 0 0 {name=l270 lab=hold_buffer}
+N 15960 -330 15960 -600 {}
+N 15960 -600 16180 -600 {}
+N 16180 -600 16340 -600 {}
+N 16340 -600 16540 -600 {}
+C {sg13g2_pr/cap_cpara.sym} 16340 -540 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+N 16340 -600 16340 -570 {}
+N 16340 -510 16340 0 {}
+C {sg13g2_pr/cap_cpara.sym} 15760 -400 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+N 15760 -520 15760 -430 {}
+C {devices/lab_pin.sym} 15760 -370 1 0 {name=l271 lab=vss}
+T {Hold steering} 15650 -1000 0 0 0.3 0.3 {}
+T {hyst_sum flows into hyst while hold is high, and sits at vss
+otherwise, so that closing the switch draws charge out of hyst
+and helps the decision. A hyst_sum held above the node would
+push charge back against it.} 15650 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 15000 -100 0 0 {name=MHIA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 15000 -300 0 0 {name=MHIB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 14980 -300 14960 -300 {}
@@ -1129,14 +1136,14 @@ N 14960 -300 14960 -200 {}
 N 14960 -200 14960 -100 {}
 N 14960 -100 14980 -100 {}
 N 14960 -200 14920 -200 {}
-C {devices/lab_pin.sym} 14920 -200 0 0 {name=l271 lab=hold}
+C {devices/lab_pin.sym} 14920 -200 0 0 {name=l272 lab=hold}
 N 15020 -270 15020 -200 {}
 N 15020 -200 15020 -130 {}
 N 15020 -200 15080 -200 {}
-C {devices/lab_pin.sym} 15080 -200 0 1 {name=l272 lab=hold_n}
+C {devices/lab_pin.sym} 15080 -200 0 1 {name=l273 lab=hold_n}
 N 15020 -300 15020 -330 {}
 N 15020 -330 15020 -400 {}
-C {devices/lab_pin.sym} 15020 -400 1 0 {name=l273 lab=vdd}
+C {devices/lab_pin.sym} 15020 -400 1 0 {name=l274 lab=vdd}
 N 15020 -100 15020 -70 {}
 N 15020 -70 15020 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 15240 -100 0 0 {name=MHIC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -1146,18 +1153,35 @@ N 15200 -300 15200 -200 {}
 N 15200 -200 15200 -100 {}
 N 15200 -100 15220 -100 {}
 N 15200 -200 15160 -200 {}
-C {devices/lab_pin.sym} 15160 -200 0 0 {name=l274 lab=hold_n}
+C {devices/lab_pin.sym} 15160 -200 0 0 {name=l275 lab=hold_n}
 N 15260 -270 15260 -200 {}
 N 15260 -200 15260 -130 {}
 N 15260 -200 15320 -200 {}
-C {devices/lab_pin.sym} 15320 -200 0 1 {name=l275 lab=hold_buffer}
+C {devices/lab_pin.sym} 15320 -200 0 1 {name=l276 lab=hold_buffer}
 N 15260 -300 15260 -330 {}
 N 15260 -330 15260 -400 {}
-C {devices/lab_pin.sym} 15260 -400 1 0 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 15260 -400 1 0 {name=l277 lab=vdd}
 N 15260 -100 15260 -70 {}
 N 15260 -70 15260 0 {}
-T {hold buffer,
-minimum inverters} 14980 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15480 -100 0 0 {name=MHIE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15480 -300 0 0 {name=MHIF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 15460 -300 15440 -300 {}
+N 15440 -300 15440 -200 {}
+N 15440 -200 15440 -100 {}
+N 15440 -100 15460 -100 {}
+N 15440 -200 15400 -200 {}
+C {devices/lab_pin.sym} 15400 -200 0 0 {name=l278 lab=hold_buffer}
+N 15500 -270 15500 -200 {}
+N 15500 -200 15500 -130 {}
+N 15500 -200 15560 -200 {}
+C {devices/lab_pin.sym} 15560 -200 0 1 {name=l279 lab=hold_clear}
+N 15500 -300 15500 -330 {}
+N 15500 -330 15500 -400 {}
+C {devices/lab_pin.sym} 15500 -400 1 0 {name=l280 lab=vdd}
+N 15500 -100 15500 -70 {}
+N 15500 -70 15500 0 {}
+T {hold buffer, minimum inverters; hold_clear
+rises after hold_buffer falls} 14980 -450 0 0 0.2 0.2 {}
 N 6700 -900 7320 -900 {}
 N 7320 -900 8020 -900 {}
 N 8020 -900 8720 -900 {}
@@ -1204,11 +1228,13 @@ N 13380 0 13900 0 {}
 N 13900 0 14420 0 {}
 N 14420 0 15020 0 {}
 N 15020 0 15260 0 {}
-N 15260 0 16100 0 {}
+N 15260 0 15500 0 {}
+N 15500 0 16140 0 {}
+N 16140 0 16340 0 {}
 N 11720 -520 12240 -520 {}
 N 12240 -520 12760 -520 {}
 N 12760 -520 13280 -520 {}
 N 13280 -520 13800 -520 {}
 N 13800 -520 14320 -520 {}
-N 14320 -520 15520 -520 {}
-N 15520 -520 15600 -520 {}
+N 14320 -520 15760 -520 {}
+N 15760 -520 15840 -520 {}

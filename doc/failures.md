@@ -60,7 +60,11 @@ With the tap at the common-gate source, the wiring from the pad to that source l
 
 **Port order of the redrawn DAC.** After the trim and hysteresis were drawn, the netlister listed the ports in the order in which the pins stand in the file, so the subcircuit read `... iref out hyst trim0 ...` while the channel instantiated it as `... trim4 hold out hyst iref`. The DAC then gave no current, and a transient bench showed trip points near 0.1 p.e. at every code. netgen had matched the new netlist against the hand-written one by pin name, which hid it. The pins are now placed in the file in the order of the subcircuit.
 
-**Timestep too small at every comparator flip.** The hysteresis switch first steered hyst_sum either into the comparator input or to vdd through an NMOS follower, which held hyst_sum at 0.79 V against 0.56 V at the comparator input (tt, extracted front end). Each time hold rose, that charge was pushed into the comparator input against its decision, and the channel bench (20.004 us, the first cell) and a slow-ramp bench (at the trip point of code 1) both stopped with "timestep too small". The path to vdd was removed, so the copies pull hyst_sum to vss while hold is low, and closing the switch draws charge out of the comparator input, which helps the decision. The same slow-ramp bench then passed the trip point.
+**Timestep too small at every comparator flip.** The hysteresis switch first steered hyst_sum either into the comparator input or to vdd through an NMOS follower, which held hyst_sum at 0.79 V against 0.56 V at the comparator input (tt, extracted front end). Each time hold rose, that charge was pushed into the comparator input against its decision, and the channel bench (20.004 us, the first cell) and a slow-ramp bench (at the trip point of code 1) both stopped with "timestep too small". The path to vdd was removed, so that hyst_sum sits at vss while hold is low and closing the switch draws charge out of the comparator input, which helps the decision. The slow-ramp bench then passed the trip point.
+
+**A runt at every release.** With that change the channel bench at tt read two errors: after the 2- and 4-cell pulses at 0.5 p.e. the output fell, rose again 0.9 ns later for 0.5 ns and fell. The switch's channel charge, left on the comparator input as the switch opened, pushed the slowly falling input back over its trip point. A half-size dummy switch on hyst, driven by the opposite phase of hold, takes that charge back, and the channel bench reads no error at tt.
+
+**hyst_sum left to the copies alone.** With only the copies pulling hyst_sum to vss while hold was low, the node had no conductance of its own, and every code of the DAC bench's DC sweep needed gmin stepping on the extracted front end (about 2000 s a run instead of about 80 s). A small NMOS switch now holds hyst_sum at vss while hold is low. Its gate comes from a third inverter after hold_buffer, so it closes only after the hysteresis switch has opened and never draws current out of the comparator input at a release. The DC sweep still stepped gmin at most codes, so the DAC bench now walks the codes in a transient, 50 ns a code, with the same step and DNL at tt (0.2497 p.e. and 0.0055 LSB, against 0.2498 and 0.0057 LSB from 100 ns a code), in about 180 s.
 
 **DC sweeps of a comparator with hysteresis.** A bench that swept the input with `.dc` up and down at each code spent minutes at every point where the comparator flips, with gmin and source stepping and a transient operating point each time, and separate sweeps each started with gmin stepping on the extracted front end. The hysteresis bench now runs its cases as slow ramps (2 us up and 2 us down) in one transient.
 
@@ -80,6 +84,12 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 ## Comparator
 
 **No node pole from a plain Traff comparator.** The classic comparator has a dead zone at zero current, so its input resistance there is very high and the 60 MHz pole at the node never forms. A 47 kOhm rppd (RF) from the input to the first inverter's output sets about 2.3 kOhm at balance and puts the decision exactly at zero current. A series resistor was rejected because the 93 uA at code 40 would lift the node above 0.78 V.
+
+## Regulator
+
+**Top PMOS pair in triode at every corner.** The output mirror MP3/MP4 (64u/0.8u) sat 16 to 85 mV in triode (Vsd 0.106 to 0.194 V), so the loop gain at 10 kHz was 40 dB at ss_hot and the input resistance at 1 MHz was set by the DC gain (5.94 Ohm at ss_hot). Widening the pair with the old cascode bias put MP5 and MP6 into triode at ff_hot instead (-69 and -116 mV). Two bias schemes that should track failed: a replica (a diode over a triode device) still let the margin grow by about 45 mV from ss_hot to ff_hot, because the bias current and the branch current scale differently over the corners, and a scaled copy of the whole folded branch amplified the copies' ratio errors (-24 to +77 mV). A small mirror (64u/0.5u) lost the margin without a detector (27 to 30 degrees at ff_cold), because the old triode pair's low mirror pole had been holding it up, and a sweep of the mirror area from 96u to 160u traded that margin against the rise at ss_cold (112u/0.9u: 45 degrees everywhere, but 9.97 ns). The kept design is a 104u/0.85u pair, MP5/MP6 at 192u/0.25u for a lower Vdsat, the cascode bias MB6 at 0.75u/0.2u, MN3/MN4 at 64u/0.35u for less capacitance at the folding node (MB4 at 1.2u to keep MN1 saturated at ss_cold) and Cc at 28 x 28 um to win back the rise. Every regulator device then has 34 mV or more (the saturation bench), the input resistance at ss_hot is 4.30 Ohm and the margin without a detector is 45.3 degrees or more (`signoff sim signoff/readout.toml rin loop noise pulse --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on the schematic regulator). The pair's Vdsat is 0.116 V at ss_cold, the corner of the headroom plan, and 0.16 to 0.21 V at the other corners, where the model keeps it near four to five kT/q above the weak-inversion value whatever the width (a 512u/0.5u pair still reads 0.137 V at ss_hot).
+
+**Planted tail fault no longer caught.** With the new pair the tail at half width gives 4.6 Ohm at tt and 7.7 Ohm at ss_hot, which meets input_resistance, so the planted fault draws the tail at a quarter width. It reads 12.1 and 15.3 Ohm at ss_cold and ss_hot.
 
 ## Benches
 
