@@ -136,7 +136,7 @@ Write the datasheet from the last whole sign-off run:
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
-The threshold is set by the code on thr[5:0]. Code 8 is zero threshold, because the DAC sinks a pedestal of 8 LSB from its own reference, and each code above it adds 0.25 photoelectron (one LSB, 2.51 uA at the comparator at tt, a quarter of the measured single-cell peak of 9.96 uA, both from the dac bench in the channel's run of the results table). Offsets of either sign can therefore be trimmed out. The comparator output goes high while four times the input signal exceeds the threshold current.
+The threshold is set by the code on thr[5:0] in steps of 0.25 photoelectron from zero (one LSB, LSB_UA uA at the comparator at tt, a quarter of the measured single-cell peak of PEAK_UA uA, both from the dac bench in the channel's run of the results table), so the threshold in photoelectrons is code / 4. The comparator output goes high while four times the input signal exceeds the threshold current. The offset trim on trim[4:0] is a two's complement number from -16 to 15 in quarter LSB, which the DAC adds to the threshold with quarter- and half-LSB sources, one and two DAC units and a 4-LSB sink for the sign bit. Trim 0 is the untrimmed channel, and the benches drive it there. While the comparator's output is high, the comparator asserts hold, and the DAC sinks a copy of half the code's threshold current from the comparator input through hyst, so the output is released near half the threshold at every code and there is no hysteresis at code 0. The benches join hyst on the comparator's side of their ammeter, so the dac bench measures the rising threshold alone.
 
 ## Model
 
