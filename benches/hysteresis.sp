@@ -1,7 +1,7 @@
 * Comparator trip and release against the threshold code and trim
 
 .include benches/probed.spice
-* A 1 TOhm shunt at every node lets the comparator flips through on the
+* A 1 TOhm shunt at every node lets the comparator flip through on the
 * extracted front end, as in the channel bench
 .option method=gear reltol=1e-4 rshunt=1e12
 
@@ -12,15 +12,16 @@
 * Below -1.5 the code is 6 (1.5 p.e.) with no input, for the single-cell
 * pulse. From -1 to 0 the input goes from -2 to -1 uA at code 6, for the
 * gain. Each segment k (k <= v(sweep) < k + 1) then sets code k of the
-* list and ramps the input current up past the code's threshold in 2 us and
-* back down in 2 us, slow against the comparator's few nanoseconds of
+* list and ramps the input current up past the code's threshold in 1 us and
+* back down in 1 us, slow against the comparator's few nanoseconds of
 * delay. Segments 6 and 7 repeat code 16 with the trim at -16 and +15,
-* which the control block sets on the trim drivers. lsb_input, about one LSB at the input, only sets the ramp, which
-* leaves room for every corner and trim.
+* which the control block sets on the trim drivers. lsb_input, about one
+* LSB at the input, only sets the ramp, which leaves room for every corner
+* and trim.
 .param lsb_input=0.63u
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vsweep sweep 0 pwl(0 -2 100n -2 101n -1 1.1u 0 33.1u 8)
+vsweep sweep 0 pwl(0 -2 100n -2 101n -1 1.1u 0 17.1u 8)
 bcode code 0 v=v(sweep) < 0 ? 6 : v(sweep) < 1 ? 1 : v(sweep) < 2 ? 2 : v(sweep) < 3 ? 4
 + : v(sweep) < 4 ? 12 : v(sweep) < 5 ? 32 : 16
 blevel level 0 v=v(sweep) < -1.5 ? 0 : v(sweep) < 0 ? -2u + (v(sweep) + 1) * 1u
@@ -53,14 +54,14 @@ let threshold = vector(3)
 
 * trim at -16 (bit 4 alone) in segment 6, then at 15 (bits 0 to 3) in segment 7
 let supply = @vdd[dc]
-alter @vtrim4[pwl] = [ 0 0 25.1u 0 25.101u $&supply 29.1u $&supply 29.101u 0 ]
-alter @vtrim0[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
-alter @vtrim1[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
-alter @vtrim2[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
-alter @vtrim3[pwl] = [ 0 0 29.1u 0 29.101u $&supply ]
+alter @vtrim4[pwl] = [ 0 0 13.1u 0 13.101u $&supply 15.1u $&supply 15.101u 0 ]
+alter @vtrim0[pwl] = [ 0 0 15.1u 0 15.101u $&supply ]
+alter @vtrim1[pwl] = [ 0 0 15.1u 0 15.101u $&supply ]
+alter @vtrim2[pwl] = [ 0 0 15.1u 0 15.101u $&supply ]
+alter @vtrim3[pwl] = [ 0 0 15.1u 0 15.101u $&supply ]
 
 * one transient through every case
-tran 1n 33.1u 0 2n
+tran 1n 17.1u 0 2n
 let probe = i(vprobe)
 meas tran baseline_a avg probe from=10n to=19n
 meas tran lowest_a min probe from=20n to=70n
@@ -74,9 +75,9 @@ let photoelectron_a = peak_a / gain
 let mid = 0.5 * supply
 let k = 0
 while k < cases
-  let start = 1.1u + 4u * k
-  let turn = start + 2u
-  let stop = start + 4u
+  let start = 1.1u + 2u * k
+  let turn = start + 1u
+  let stop = start + 2u
   meas tran trip_a find v(level) when v(out)=$&mid rise=1 from=$&start to=$&turn
   meas tran release_a find v(level) when v(out)=$&mid fall=1 from=$&turn to=$&stop
   let trip[k] = trip_a

@@ -1,39 +1,58 @@
-* Threshold trip point at a mid code
+* Threshold trip point at 1 p.e.
 
 .include benches/probed.spice
-.include benches/code.spice
-.param code=6
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt at every node lets the comparator flip through on the
+* extracted front end, as in the channel bench
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * The photoelectron is taken in this deck: the single-cell peak at the
-* comparator input, at code 6 (1.5 p.e.) so that the comparator stays quiet,
-* and the DC gain from the input to the comparator input. Code 4 then asks
-* for 1 p.e., with the trim at zero.
+* comparator input at code 6 (1.5 p.e.), where the comparator stays quiet,
+* over the DC gain from the input. A second transient from the same start
+* sets code 4 (1 p.e.) at 250 ns, steps the input to -2 uA, ramps it to
+* -1 uA for the gain and then on past the trip point at 3 uA/us, slow
+* against the comparator's few nanoseconds of delay. A DC sweep stalled at
+* the trip point at ss_cold.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-iinject 0 in 0
+vcode code 0 pwl(0 6 250n 6 260n 4)
+iinject 0 in pwl(0 0 300n 0 310n -2u 1.3u -1u 3.3u 5u)
+
+* code drivers with their 1 kOhm output resistance
+bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bthr3 thr3_source 0 v={vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bthr4 thr4_source 0 v={vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bthr5 thr5_source 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+rthr0 thr0_source thr0 1k
+rthr1 thr1_source thr1 1k
+rthr2 thr2_source thr2 1k
+rthr3 thr3_source thr3 1k
+rthr4 thr4_source thr4 1k
+rthr5 thr5_source thr5 1k
 
 .control
-save v(out) v(vdd) i(vprobe)
+save v(out) v(vdd) i(vprobe) @iinject[current]
 
 * single-cell peak of the current into the comparator
 tran 0.02n 70n 0 0.2n
 let probe = i(vprobe)
 meas tran baseline_a avg probe from=10n to=19n
 meas tran lowest_a min probe from=20n to=70n
-let peak_a = baseline_a - lowest_a
-set peak = "$&peak_a"
+let peak_value = baseline_a - lowest_a
+set peak = "$&peak_value"
+destroy $curplot
 
-* code 4 by its bit drivers
-alter vthr1 dc = 0
-
-* trip point, and the gain below it
-dc iinject -3u 8u 0.01u
+* gain below the trip point, then the trip point of code 4
+tran 0.1n 3.3u 0 2n
+let injected = @iinject[current]
+meas tran probe_low find i(vprobe) at=0.5u
+meas tran probe_high find i(vprobe) at=1.25u
+meas tran input_low find injected at=0.5u
+meas tran input_high find injected at=1.25u
+let gain = (probe_low - probe_high) / (input_high - input_low)
 let mid = 0.5 * v(vdd)[0]
-meas dc trip_a when v(out)=$&mid rise=1
-meas dc probe_low find i(vprobe) at=-2u
-meas dc probe_high find i(vprobe) at=-1u
-let gain = (probe_low - probe_high) / 1u
+meas tran trip_a find injected when v(out)=$&mid rise=1 from=1.3u to=3.3u
 let photoelectron_a = $peak / gain
 let offset_pe = trip_a / photoelectron_a - 1
 let trip_ua = trip_a * 1e6

@@ -9,10 +9,7 @@ def channel(peak=10e-6, gain=4.0, trip=3e-6, rising=True):
     high, low = ("1.2", "0") if rising else ("0", "1.2")
     return f"""
 vvdd vdd 0 1.2
-vthr1 thr1 0 1.2
-vthr2 thr2 0 0
-vthr3 thr3 0 1.2
-iinject 0 in 0
+iinject 0 in pwl(0 0 300n 0 310n -2u 1.3u -1u 3.3u 5u)
 rin in 0 1
 idip 0 dip pwl(0 0 30n 0 35n {peak} 60n 0)
 rdip dip 0 1

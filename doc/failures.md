@@ -66,7 +66,9 @@ With the tap at the common-gate source, the wiring from the pad to that source l
 
 **hyst_sum left to the copies alone.** With only the copies pulling hyst_sum to vss while hold was low, the node had no conductance of its own, and every code of the DAC bench's DC sweep needed gmin stepping on the extracted front end (about 2000 s a run instead of about 80 s). A small NMOS switch now holds hyst_sum at vss while hold is low. Its gate comes from a third inverter after hold_buffer, so it closes only after the hysteresis switch has opened and never draws current out of the comparator input at a release. The DC sweep still stepped gmin at most codes, so the DAC bench now walks the codes in a transient, 50 ns a code, with the same step and DNL at tt (0.2497 p.e. and 0.0055 LSB, against 0.2498 and 0.0057 LSB from 100 ns a code), in about 180 s.
 
-**DC sweeps of a comparator with hysteresis.** A bench that swept the input with `.dc` up and down at each code spent minutes at every point where the comparator flips, with gmin and source stepping and a transient operating point each time, and separate sweeps each started with gmin stepping on the extracted front end. The hysteresis bench now runs its cases as slow ramps (2 us up and 2 us down) in one transient.
+**DC sweeps of a comparator with hysteresis.** A bench that swept the input with `.dc` up and down at each code spent minutes at every point where the comparator flips, with gmin and source stepping and a transient operating point each time, and separate sweeps each started with gmin stepping on the extracted front end. The hysteresis bench now runs its cases as slow ramps (1 us up and 1 us down) in one transient.
+
+**Threshold bench stalled at ss_cold.** In the first whole run after the hysteresis was added, the threshold bench's `.dc` sweep at ss_cold fell back to a transient operating point at the trip point and was still running after 26 minutes, where a run took about a minute before. The bench now ramps the input at 3 uA/us in a transient from the same start as its single-cell pulse, with the gain taken on the ramp below the trip point.
 
 ## Gain mirror
 
