@@ -2,8 +2,11 @@
 
 .include benches/fixture.spice
 * A 1 TOhm shunt at every node lets the first cell pulse through at ss, 85 C,
-* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses at vref
-.option method=gear reltol=1e-4 rshunt=1e12
+* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses at vref;
+* with the shunt alone the step collapsed at tt, which gear of at most second
+* order lets through. The 5 ns maximum step bounds the quiet stretches; the
+* simulator takes its own short steps at every edge.
+.option method=gear reltol=1e-4 rshunt=1e12 maxord=2
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 2u {vdd})
@@ -35,7 +38,7 @@ iavalanche cathode cell pwl(0 0
 
 .control
 save v(out) v(vdd) v(in)
-tran 0.2n 29.6u 0 2n
+tran 0.2n 29.6u 0 5n
 
 * count rising output edges in each 0.5 us window after a pulse, and an
 * output that is already high just before it

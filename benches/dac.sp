@@ -11,13 +11,17 @@
 * front end.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vcode code 0 pwl(0 6 250n 6 300n -0.5 3.5u 63.5)
-bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bthr3 thr3_source 0 v={vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bthr4 thr4_source 0 v={vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bthr5 thr5_source 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+* Code 6 until 250 ns, then code 0 from 251 ns; from 300 ns each bit is a
+* square wave of its own period, so the code counts up by one every 50 ns.
+* Edges of 1 ns, as from the controller's drivers.
+vinit1 thr1_source thr1_walk pwl(0 {vdd} 250n {vdd} 251n 0)
+vinit2 thr2_source thr2_walk pwl(0 {vdd} 250n {vdd} 251n 0)
+vwalk0 thr0_source 0 pulse(0 {vdd} 350n 1n 1n 49n 100n)
+vwalk1 thr1_walk 0 pulse(0 {vdd} 400n 1n 1n 99n 200n)
+vwalk2 thr2_walk 0 pulse(0 {vdd} 500n 1n 1n 199n 400n)
+vwalk3 thr3_source 0 pulse(0 {vdd} 700n 1n 1n 399n 800n)
+vwalk4 thr4_source 0 pulse(0 {vdd} 1100n 1n 1n 799n 1600n)
+vwalk5 thr5_source 0 pulse(0 {vdd} 1900n 1n 1n 1599n 3200n)
 rthr0 thr0_source thr0 1k
 rthr1 thr1_source thr1 1k
 rthr2 thr2_source thr2 1k
@@ -38,20 +42,25 @@ set peak = "$&peak_value"
 echo "peak_ua = $peak"
 destroy $curplot
 
-* every code in one transient
-tran 0.1n 3.5u 0 2n
+* every code in one transient; the simulator steps on every edge and takes
+* steps of up to 5 ns once a code has settled
+tran 0.1n 3.5u 0 5n
 let probe = i(vprobe)
 
-* mean current of each code over the end of its step
+* mean current of each code over the end of its step; a code whose window
+* lies past the end of a transient that stopped early is not taken
+let end_time = time[length(time) - 1]
 let current = vector(64) * 0
 let codes_taken = 0
 let k = 0
 while k < 64
   let from = 300n + k * 50n + 33n
   let to = from + 15n
-  meas tran code_a avg probe from=$&from to=$&to
-  let current[k] = code_a
-  let codes_taken = codes_taken + 1
+  if to le end_time
+    meas tran code_a avg probe from=$&from to=$&to
+    let current[k] = code_a
+    let codes_taken = codes_taken + 1
+  end
   let k = k + 1
 end
 
@@ -72,16 +81,16 @@ else
   echo "inl_lsb = $&inl_lsb"
   echo "dnl_lsb = $&dnl_lsb"
   echo "step_pe = $&step_pe"
-end
 
-* Write the code sweep for the datasheet
-set source = $curplot
-setplot new
-let code = vector(64)
-setscale code
-let current = {$source}.current
-set wr_singlescale
-set wr_vecnames
-wrdata dac_codes.txt current
+  * write the code sweep for the datasheet
+  set source = $curplot
+  setplot new
+  let code = vector(64)
+  setscale code
+  let current = {$source}.current
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dac_codes.txt current
+end
 .endc
 .end

@@ -8,34 +8,41 @@
 * The cases run as slow ramps in one transient, because a DC sweep stalls
 * at every point where the comparator flips, and a second transient would
 * start from an operating point that leaves the detector's bias filter
-* charging. vsweep walks through the cases.
-* Below -1.5 the code is 6 (1.5 p.e.) with no input, for the single-cell
-* pulse. From -1 to 0 the input goes from -2 to -1 uA at code 6, for the
-* gain. Each segment k (k <= v(sweep) < k + 1) then sets code k of the
-* list and ramps the input current up past the code's threshold in 1 us and
-* back down in 1 us, slow against the comparator's few nanoseconds of
-* delay. Segments 6 and 7 repeat code 16 with the trim at -16 and +15,
-* which the control block sets on the trim drivers. lsb_input, about one
-* LSB at the input, only sets the ramp, which leaves room for every corner
-* and trim.
+* charging. Every driver is a piecewise-linear source with 1 ns edges, whose
+* corners the simulator steps on.
+* Until 100 ns the code is 6 (1.5 p.e.) with no input, for the single-cell
+* pulse. From 101 ns to 1.1 us the input goes from -2 to -1 uA at code 6,
+* for the gain. Each segment k from 1.1 us + k * 2 us then sets code k of
+* the list and ramps the input current from lo(code) up past the code's
+* threshold to hi(code) in 1 us and back down in 1 us, slow against the
+* comparator's few nanoseconds of delay. Segments 6 and 7 repeat code 16
+* with the trim at -16 and +15, which the control block sets on the trim
+* drivers. lsb_input, about one LSB at the input, only sets the ramp, which
+* leaves room for every corner and trim.
 .param lsb_input=0.63u
+.func lo(c) {-0.3 * c * lsb_input - 0.5u}
+.func hi(c) {1.5 * c * lsb_input + 0.5u}
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vsweep sweep 0 pwl(0 -2 100n -2 101n -1 1.1u 0 17.1u 8)
-bcode code 0 v=v(sweep) < 0 ? 6 : v(sweep) < 1 ? 1 : v(sweep) < 2 ? 2 : v(sweep) < 3 ? 4
-+ : v(sweep) < 4 ? 12 : v(sweep) < 5 ? 32 : 16
-blevel level 0 v=v(sweep) < -1.5 ? 0 : v(sweep) < 0 ? -2u + (v(sweep) + 1) * 1u
-+ : -0.3 * v(code) * {lsb_input} - 0.5u + (1.8 * v(code) * {lsb_input} + 1u)
-+ * (1 - abs(2 * (v(sweep) - floor(v(sweep))) - 1))
+vlevel level 0 pwl(0 0 100n 0 101n -2u 1.1u -1u
++ 1.101u {lo(1)} 2.1u {hi(1)} 3.1u {lo(1)}
++ 3.101u {lo(2)} 4.1u {hi(2)} 5.1u {lo(2)}
++ 5.101u {lo(4)} 6.1u {hi(4)} 7.1u {lo(4)}
++ 7.101u {lo(12)} 8.1u {hi(12)} 9.1u {lo(12)}
++ 9.101u {lo(32)} 10.1u {hi(32)} 11.1u {lo(32)}
++ 11.101u {lo(16)} 12.1u {hi(16)} 13.1u {lo(16)}
++ 13.101u {lo(16)} 14.1u {hi(16)} 15.1u {lo(16)}
++ 15.101u {lo(16)} 16.1u {hi(16)} 17.1u {lo(16)})
 binject 0 in i=v(level)
 
-* code drivers with their 1 kOhm output resistance
-bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bthr3 thr3_source 0 v={vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bthr4 thr4_source 0 v={vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bthr5 thr5_source 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+* code drivers with their 1 kOhm output resistance: code 6 until 1.1 us,
+* then codes 1, 2, 4, 12, 32 and 16 for 2 us each, 16 to the end
+vthr0 thr0_source 0 pwl(0 0 1.1u 0 1.101u {vdd} 3.1u {vdd} 3.101u 0)
+vthr1 thr1_source 0 pwl(0 {vdd} 1.1u {vdd} 1.101u 0 3.1u 0 3.101u {vdd} 5.1u {vdd} 5.101u 0)
+vthr2 thr2_source 0 pwl(0 {vdd} 1.1u {vdd} 1.101u 0 5.1u 0 5.101u {vdd} 9.1u {vdd} 9.101u 0)
+vthr3 thr3_source 0 pwl(0 0 7.1u 0 7.101u {vdd} 9.1u {vdd} 9.101u 0)
+vthr4 thr4_source 0 pwl(0 0 11.1u 0 11.101u {vdd})
+vthr5 thr5_source 0 pwl(0 0 9.1u 0 9.101u {vdd} 11.1u {vdd} 11.101u 0)
 rthr0 thr0_source thr0 1k
 rthr1 thr1_source thr1 1k
 rthr2 thr2_source thr2 1k
@@ -62,6 +69,9 @@ alter @vtrim3[pwl] = [ 0 0 15.1u 0 15.101u $&supply ]
 
 * one transient through every case
 tran 1n 17.1u 0 2n
+* a transient that stopped early gives no figures
+let end_time = time[length(time) - 1]
+let complete = end_time ge 17.09u
 let probe = i(vprobe)
 meas tran baseline_a avg probe from=10n to=19n
 meas tran lowest_a min probe from=20n to=70n
@@ -73,18 +83,25 @@ meas tran level_high find v(level) at=1.05u
 let gain = (probe_low - probe_high) / (level_high - level_low)
 let photoelectron_a = peak_a / gain
 let mid = 0.5 * supply
+let taken = 0
 let k = 0
 while k < cases
   let start = 1.1u + 2u * k
   let turn = start + 1u
   let stop = start + 2u
+  * a measurement that finds no crossing leaves its zero, and is not taken
+  let trip_a = 0
+  let release_a = 0
   meas tran trip_a find v(level) when v(out)=$&mid rise=1 from=$&start to=$&turn
   meas tran release_a find v(level) when v(out)=$&mid fall=1 from=$&turn to=$&stop
   let trip[k] = trip_a
   let release[k] = release_a
+  let taken = taken + (trip_a ne 0) + (release_a ne 0)
   if k ge 5
+    let zero_a = 0
     meas tran zero_a find i(vprobe) when v(level)=0 rise=1 from=$&start to=$&turn
     let threshold[k - 5] = zero_a
+    let taken = taken + (zero_a ne 0)
   end
   let k = k + 1
 end
@@ -95,7 +112,7 @@ echo "gain = $&gain"
 echo "photoelectron_ua = $&photoelectron_ua"
 
 * release as a share of the trip point, in every case
-let release_pct = 100 * release / trip
+let release_pct = 100 * release / (trip + (trip eq 0))
 let k = 0
 while k < cases
   let code = codes[k]
@@ -106,17 +123,21 @@ while k < cases
   echo "code $&code, trim $&trim: trip at $&trip_pe p.e., release at $&release_pe p.e., $&share % of the trip"
   let k = k + 1
 end
-let release_min_pct = vecmin(release_pct)
-let release_max_pct = vecmax(release_pct)
-echo "release_min_pct = $&release_min_pct"
-echo "release_max_pct = $&release_max_pct"
+if complete * (taken eq (2 * cases + 3))
+  let release_min_pct = vecmin(release_pct)
+  let release_max_pct = vecmax(release_pct)
+  echo "release_min_pct = $&release_min_pct"
+  echo "release_max_pct = $&release_max_pct"
 
-* trim step and range from the threshold current at code 16 with no input
-let trim_step_pe = abs(threshold[2] - threshold[1]) / 31 / gain / photoelectron_a
-let trim_up_pe = abs(threshold[2] - threshold[0]) / gain / photoelectron_a
-let trim_down_pe = abs(threshold[0] - threshold[1]) / gain / photoelectron_a
-echo "trim_step_pe = $&trim_step_pe"
-echo "trim_up_pe = $&trim_up_pe"
-echo "trim_down_pe = $&trim_down_pe"
+  * trim step and range from the threshold current at code 16 with no input
+  let trim_step_pe = abs(threshold[2] - threshold[1]) / 31 / gain / photoelectron_a
+  let trim_up_pe = abs(threshold[2] - threshold[0]) / gain / photoelectron_a
+  let trim_down_pe = abs(threshold[0] - threshold[1]) / gain / photoelectron_a
+  echo "trim_step_pe = $&trim_step_pe"
+  echo "trim_up_pe = $&trim_up_pe"
+  echo "trim_down_pe = $&trim_down_pe"
+else
+  echo "hysteresis bench: $&taken of the 19 crossings found, transient to $&end_time s of 17.1 us"
+end
 .endc
 .end

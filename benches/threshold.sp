@@ -14,16 +14,16 @@
 * the trip point at ss_cold.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=20n
-vcode code 0 pwl(0 6 250n 6 260n 4)
 iinject 0 in pwl(0 0 300n 0 310n -2u 1.3u -1u 3.3u 5u)
 
-* code drivers with their 1 kOhm output resistance
-bthr0 thr0_source 0 v={vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bthr1 thr1_source 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bthr2 thr2_source 0 v={vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bthr3 thr3_source 0 v={vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bthr4 thr4_source 0 v={vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bthr5 thr5_source 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+* code drivers with their 1 kOhm output resistance: code 6 (bits 1 and 2),
+* then code 4 from 251 ns, with a 1 ns edge
+vthr0 thr0_source 0 0
+vthr1 thr1_source 0 pwl(0 {vdd} 250n {vdd} 251n 0)
+vthr2 thr2_source 0 {vdd}
+vthr3 thr3_source 0 0
+vthr4 thr4_source 0 0
+vthr5 thr5_source 0 0
 rthr0 thr0_source thr0 1k
 rthr1 thr1_source thr1 1k
 rthr2 thr2_source thr2 1k
@@ -43,8 +43,10 @@ let peak_value = baseline_a - lowest_a
 set peak = "$&peak_value"
 destroy $curplot
 
-* gain below the trip point, then the trip point of code 4
-tran 0.1n 3.3u 0 2n
+* gain below the trip point, then the trip point of code 4; a 10 ns step is
+* 30 pA of the ramp, about 1e-5 p.e., and the simulator shortens it where
+* the comparator flips
+tran 0.1n 3.3u 0 10n
 let injected = @iinject[current]
 meas tran probe_low find i(vprobe) at=0.5u
 meas tran probe_high find i(vprobe) at=1.25u

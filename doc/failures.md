@@ -97,6 +97,14 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 
 **Channel bench stopped at two crossings.** At ss, 85 C, 1.32 V and at ff, 85 C, 1.08 V the channel bench stopped with 'timestep too small' at node vref, 0.67 ns into the first cell pulse (20 us) and into the sixth (25.5 us). The same circuit run only to 20.3 us passed the first pulse, which points to the step control and not to the circuit. A shunt of 1 TOhm at every node (`rshunt=1e12`, about 1 pA at the supply) lets both crossings through with no error and no change at ss_cold (262 s instead of 322 s); a maximum step of 1 ns instead of 2 ns also passed but took 60% longer, so the shunt was kept.
 
+**Code drivers that stepped with no edge.** The DAC, threshold and hysteresis benches made their bit drivers from behavioural sources with `floor()` of a code voltage, so each bit jumped with no edge and no breakpoint for the simulator. In a whole run the code walk of the DAC bench stopped with 'timestep too small' at ff_cold (2.898 us) and in mismatch sample 2 (0.900 us), and the hysteresis bench at tt (5.098 us), each within 2 ns before a code change. Every driver is now a piecewise-linear or pulse source with 1 ns edges, and the input ramp of the hysteresis bench is piecewise linear too; all three benches ran through at tt after the change.
+
+**Figures from a transient that stopped.** The hysteresis bench above still printed its figures (a trim step of 3055 p.e.), because a failed measurement left the value of the case before it, and the DAC bench would have taken stale codes the same way. The hysteresis bench now prints figures only when the transient reached its end and all 19 crossings were found; the DAC bench takes only the codes whose window lies inside the transient and prints nothing from fewer than 64. A known-answer test of the hysteresis measurement checks both.
+
+**Channel bench stopped at tt.** After the threshold code, trim and hysteresis went into the DAC, the channel bench stopped at tt 3.9 ns into the first cell pulse, 'timestep too small' at vref, with the 1 TOhm shunt in place; the other four corners passed. The same deck passed at tt with no shunt, and with the shunt and gear held to at most second order (`maxord=2`); the second keeps the two crossings that the shunt let through. The channel bench runs so, and passed at all five corners (`signoff sim signoff/readout.toml channel --samples 0`).
+
+**Benches bounded by their maximum step.** The channel, hysteresis and threshold benches spent most of their time points on their 2 ns maximum step (14,800 of 15,889 points in the channel bench at tt), not on their edges. The channel and threshold benches now take at most 5 and 10 ns, and the DAC code walk 5 ns. The hysteresis bench keeps 2 ns: with 5 ns it stopped where the comparator trips (at tt at 5.83 us, and with gear of at most second order at ss_hot at 3.76 us), and where it ran through, at tt with second order, its least release share moved from 30.02 to 30.93%, so the step there is part of the figure. In `signoff sim signoff/readout.toml channel hysteresis threshold dac --corner tt --samples 0`, against the whole run before the change, the channel bench took 7169 points and 202 s with no error, the threshold bench 494 points and an offset of 0.0682 against 0.0667 p.e., and the DAC bench a step of 0.24968 against 0.24966 p.e. and a DNL of 0.0076 against 0.0055 LSB.
+
 **Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
 
 **DAC bench timed out on the extracted front end.** With the input stage and the gain mirror extracted with resistance, each of the 64 operating points of the DAC bench started from zero, failed its 400 Newton iterations and finished only by gmin stepping. A sample took up to 13 CPU minutes, the typical run passed the bench's 20 minutes, and six of the seven crossings gave no figure. The bench now drives the six bit drivers from one code voltage and sweeps it with `.dc` from 0 to 63, so each code starts from the solution of the one before (about 3 CPU minutes a corner, transient included, with the same step and DNL at tt: 0.2515 p.e. and 0.028 LSB).
