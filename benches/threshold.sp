@@ -43,10 +43,8 @@ let peak_value = baseline_a - lowest_a
 set peak = "$&peak_value"
 destroy $curplot
 
-* gain below the trip point, then the trip point of code 4; a 10 ns step is
-* 30 pA of the ramp, about 1e-5 p.e., and the simulator shortens it where
-* the comparator flips
-tran 0.1n 3.3u 0 10n
+* gain below the trip point, then the trip point of code 4
+tran 0.1n 3.3u 0 2n
 let injected = @iinject[current]
 meas tran probe_low find i(vprobe) at=0.5u
 meas tran probe_high find i(vprobe) at=1.25u

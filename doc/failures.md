@@ -103,7 +103,7 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 
 **Channel bench stopped at tt.** After the threshold code, trim and hysteresis went into the DAC, the channel bench stopped at tt 3.9 ns into the first cell pulse, 'timestep too small' at vref, with the 1 TOhm shunt in place; the other four corners passed. The same deck passed at tt with no shunt, and with the shunt and gear held to at most second order (`maxord=2`); the second keeps the two crossings that the shunt let through. The channel bench runs so, and passed at all five corners (`signoff sim signoff/readout.toml channel --samples 0`).
 
-**Benches bounded by their maximum step.** The channel, hysteresis and threshold benches spent most of their time points on their 2 ns maximum step (14,800 of 15,889 points in the channel bench at tt), not on their edges. The channel and threshold benches now take at most 5 and 10 ns, and the DAC code walk 5 ns. The hysteresis bench keeps 2 ns: with 5 ns it stopped where the comparator trips (at tt at 5.83 us, and with gear of at most second order at ss_hot at 3.76 us), and where it ran through, at tt with second order, its least release share moved from 30.02 to 30.93%, so the step there is part of the figure. In `signoff sim signoff/readout.toml channel hysteresis threshold dac --corner tt --samples 0`, against the whole run before the change, the channel bench took 7169 points and 202 s with no error, the threshold bench 494 points and an offset of 0.0682 against 0.0667 p.e., and the DAC bench a step of 0.24968 against 0.24966 p.e. and a DNL of 0.0076 against 0.0055 LSB.
+**Benches bounded by their maximum step.** The channel, hysteresis and threshold benches spent most of their time points on their 2 ns maximum step (14,800 of 15,889 points in the channel bench at tt), not on their edges. The channel bench now takes at most 5 ns and the DAC code walk 5 ns. In `signoff sim signoff/readout.toml channel dac --corner tt --samples 0`, against the whole run before the change, the channel bench took 7169 points and 202 s with no error, and the DAC bench gave a step of 0.24968 against 0.24966 p.e. and a DNL of 0.0076 against 0.0055 LSB. The hysteresis and threshold benches keep 2 ns, because a longer step stopped them where the comparator trips: the hysteresis bench with 5 ns at tt at 5.83 us, and with gear of at most second order at ss_hot at 3.76 us (and where it ran through, at tt, its least release share moved from 30.02 to 30.93%); the threshold bench with 10 ns in mismatch samples 6 and 21 of a CI run on a clean clone, 'timestep too small' at vref.
 
 **Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
 
