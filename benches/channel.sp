@@ -2,11 +2,12 @@
 
 .include benches/fixture.spice
 * A 1 TOhm shunt at every node lets the first cell pulse through at ss, 85 C,
-* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses at vref;
-* with the shunt alone the step collapsed at tt, which gear of at most second
-* order lets through. The 5 ns maximum step bounds the quiet stretches; the
-* simulator takes its own short steps at every edge.
-.option method=gear reltol=1e-4 rshunt=1e12 maxord=2
+* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses. Where the
+* comparator switches, the step still collapsed in some run folders, on the
+* truncation-error test; gear of at most second order and a truncation
+* tolerance of 20 (7 by default) let it through. The 5 ns maximum step bounds
+* the quiet stretches; the simulator takes its own short steps at every edge.
+.option method=gear reltol=1e-4 rshunt=1e12 maxord=2 trtol=20
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 2u {vdd})
