@@ -1,7 +1,9 @@
 * Threshold DAC step and linearity in the channel
 
 .include benches/probed.spice
-.option method=gear reltol=1e-4
+* A truncation tolerance of 20 (7 by default) lets the code steps through,
+* where the step collapsed in one mismatch sample, as in the channel bench
+.option method=gear reltol=1e-4 trtol=20
 
 * A short transient takes the single-cell peak at code 6 (1.5 p.e.), where
 * the comparator stays quiet with its input near the working point. A second
