@@ -26,12 +26,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone with an empty HOME, which passed (the channel OPEN, the input stage PASS, the gain mirror OPEN, every miss listed in `signoff/pending`) and then wrote the datasheet. The whole CI took 36 minutes on 8 cores, against the 30 that CI aims at. Summed over their runs, the run folders of that CI read dac 2859 s (35 runs), retrigger 2669 s (5), threshold 1723 s (35), model 1360 s (5), channel 1214 s (5), overload 1047 s (5), pulse 894 s (5), step 419 s (1), cosim 216 s (1) and every other bench under 200 s. The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit 7bd3eaf with an empty HOME, which failed: the input stage and the gain mirror PASS, and the channel FAIL, because the retrigger bench stopped with 'timestep too small' at ff_hot (3.9 us, as the comparator switched on noise), so its seven rows have no figure there; every other miss is listed in `signoff/pending`. The retrigger bench has since taken the truncation tolerance of 20 that the channel, threshold, hysteresis and DAC benches use (doc/failures.md, Benches), and the whole CI has not been run again on that change. The run took 64 minutes on 8 cores, while a crossing sweep and the model corners ran beside it on four and two cores, so it is no measure of CI time; the CI run before it, alone on the machine, was ended after 26 minutes, when a DAC mismatch sample had stopped. Summed over their runs, the run folders read dac 9123 s (35 runs), threshold 4266 s (35), retrigger 3630 s (5), pulse 2241 s (5), channel 1537 s (5), hysteresis 1400 s (5), overload 675 s (5), step 597 s (1), noise 440 s (5), cosim 308 s (1) and every other bench under 300 s. The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-23 09:14 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-24 01:31 UTC, verdict FAIL. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,59 +39,67 @@ Run: `signoff run signoff/readout.toml`, 2026-12-23 09:14 UTC, verdict OPEN. Wor
 | Wrong fire decisions of the whole channel from power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias settled after the supply ramp, fast and slow ramps | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Bias reference current after start-up, lowest of both ramps | at least 1 | 6.1457 | uA | ss_cold | 6.1457 | 15.249 | met on the schematic |
-| Regulation-loop phase margin with the SiPM model attached | at least 50 | 58.437 | deg | ff_cold | 58.437 | 65.354 | met on the schematic |
-| Input resistance at 1 MHz | at most 10 | 5.9351 | Ohm | ss_hot | 1.7954 | 5.9351 | met on the schematic |
-| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.5204 | ns | ss_cold | 4.1635 | 9.5204 | met on the schematic |
-| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.5204 | ns | ss_cold | 4.1635 | 9.5204 | missed on the schematic (stretch) |
-| Single-cell 1/e recovery at the comparator input | at most 45 | 28.757 | ns | ss_hot | 19.253 | 28.757 | met on the schematic |
-| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3811 |  | ff_hot | 3.3811 | 5.8114 | missed on the schematic (stretch) |
-| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.30875 | p.e. | tt, sigma of 30 samples | 0.30875 | 0.30875 | met on the schematic |
-| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.2515 | p.e. | tt | 0.2515 | 0.2515 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.034234 | LSB | ff_hot | 0.027371 | 0.034234 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20103 | LSB | tt sample 15 | 0.022915 | 0.20103 | met on the schematic |
-| Channel and bias power, idle, from a transient | at most 3 | 1.7997 | mW | tt | 1.7997 | 1.7997 | met on the schematic |
-| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.4613 | % | ff_cold | 0.41619 | 4.4613 | met on the schematic |
+| Regulation-loop phase margin with the SiPM model attached | at least 50 | 51.999 | deg | ff_cold | 51.999 | 63.516 | met on the schematic |
+| Input resistance at 1 MHz | at most 10 | 4.2854 | Ohm | ss_hot | 1.7983 | 4.2854 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | missed on the schematic (stretch) |
+| Single-cell 1/e recovery at the comparator input | at most 45 | 26.538 | ns | ss_hot | 17.284 | 26.538 | met on the schematic |
+| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3895 |  | ff_hot | 3.3895 | 5.6471 | missed on the schematic (stretch) |
+| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.29625 | p.e. | tt, sigma of 30 samples | 0.29625 | 0.29625 | met on the schematic |
+| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.24983 | p.e. | tt | 0.24983 | 0.24983 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040935 | LSB | ss_cold | 0.0058246 | 0.040935 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20031 | LSB | tt sample 15 | 0.021452 | 0.20031 | met on the schematic |
+| Channel and bias power, idle, from a transient | at most 3 | 1.9349 | mW | tt | 1.9349 | 1.9349 | met on the schematic |
+| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.5457 | % | ff_cold | 0.2675 | 4.5457 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.4843 | ns | tt | 1.4843 | 1.4843 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Threshold offset at code 12 without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.18505 | p.e. | ff_cold | 0.063141 | 0.18505 | met on the schematic |
-| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 39.989 | deg | ff_cold | 39.989 | 64.265 | missed on the schematic |
-| Threshold DAC step from the cell amplitudes that fire codes 12 and 16, transient | at least 0.2375, at most 0.2625 | 0.25195 | p.e. | tt | 0.25195 | 0.25195 | met on the schematic |
-| Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 59.32 | deg | ff_cold | 59.32 | 71.02 | met on the schematic |
-| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0989 | V | ss_cold | 1.0759 | 1.0989 | missed on the schematic |
-| Input back within 50 mV of its idle level after a 3000-cell event, before the first test cell at 0.2 us | at most 200 | 131.5 | ns | ss_cold | 99.5 | 131.5 | met on the schematic |
-| First single cell detected again after a 3000-cell event | at most 1 | 0.2 | us | tt | 0.2 | 0.2 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Single-cell events missed with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output pulses between events with input noise, code 10 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 12 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 9 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 2 |  | tt | 0 | 2 | missed on the schematic (stretch) |
-| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 54.28 | deg | ff_cold | 54.28 | 58.578 | met on the schematic |
+| Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.11267 | p.e. | ss_hot | 0.021584 | 0.11267 | met on the schematic |
+| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.289 | deg | ff_hot | 45.289 | 51.453 | met on the schematic |
+| Threshold DAC step from the cell amplitudes that fire codes 4 and 8, transient | at least 0.2375, at most 0.2625 | 0.25 | p.e. | tt | 0.25 | 0.25 | met on the schematic |
+| Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 54.202 | deg | ff_cold | 54.202 | 67.356 | met on the schematic |
+| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0992 | V | ss_cold | 1.0762 | 1.0992 | missed on the schematic |
+| Input back within 50 mV of its idle level after a 3000-cell event, before the first test cell at 0.2 us | at most 200 | 120 | ns | ss_cold | 99.5 | 120 | met on the schematic |
+| First single cell after a 3000-cell event from which each test cell gives exactly one output edge, code 2 (0.5 p.e.) | at most 1 | 0.5 | us | ss_cold | 0.2 | 0.5 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
+| Single-cell events missed with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
+| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 4 (1 p.e.) | at most 0 |  |  |  |  |  | not measured |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 |  |  |  |  |  | not measured (stretch) |
+| Extra output pulses over five single-cell events with input noise, code 4 (1 p.e., where about half the events fire) | at most 0 |  |  |  |  |  | not measured |
+| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 |  |  |  |  |  | not measured (stretch) |
+| Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.897 | % | ss_hot | 29.897 | 30.799 | met on the schematic |
+| Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.927 | % | ff_hot | 56.455 | 61.927 | met on the schematic |
+| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.92392 | p.e. | tt | 0.92392 | 0.92392 | met on the schematic |
+| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.94562 | p.e. | tt | 0.94562 | 0.94562 | met on the schematic |
+| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 55.853 | deg | ff_hot | 55.853 | 65.332 | met on the schematic |
 | Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources), idle channel | at least 20 | 33.983 | mV | ff_hot | 33.983 | 51.408 | met on the schematic |
 <!-- end of results -->
 
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-23 08:40 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-24 00:29 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Baseline-sink current against four input sinks, extracted input stage alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.25838 | p.e. | tt, sigma of 30 samples | 0.25838 | 0.25838 | met |
-| Baseline-sink current against four input sinks without mismatch, extracted input stage alone, every corner | at least -0.1, at most 0.1 | -0.020356 | p.e. | ff_hot | -0.020356 | -0.0072803 | met |
+| Baseline-sink current against four input sinks, extracted input stage alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.24473 | p.e. | tt, sigma of 30 samples | 0.24473 | 0.24473 | met |
+| Baseline-sink current against four input sinks without mismatch, extracted input stage alone, every corner | at least -0.1, at most 0.1 | -0.022128 | p.e. | ff_hot | -0.022128 | -0.0090052 | met |
 <!-- end of results -->
 
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-23 08:40 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 00:29 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output current against four times the input current, extracted gain mirror alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.23838 | p.e. | tt, sigma of 30 samples | 0.23838 | 0.23838 | met |
-| Output current against four times the input current without mismatch, extracted gain mirror alone, every corner | at least -0.1, at most 0.1 | 0.12554 | p.e. | ff_cold | -0.06909 | 0.12554 | missed |
+| Output current against four times the input current, extracted gain mirror alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.21604 | p.e. | tt, sigma of 30 samples | 0.21604 | 0.21604 | met |
+| Output current against four times the input current without mismatch, extracted gain mirror alone, every corner | at least -0.1, at most 0.1 | 0.075461 | p.e. | ff_hot | -0.033602 | 0.075461 | met |
 <!-- end of results -->
 
 Runs that are too long for CI are make targets, and each writes its record under `doc/`: `make crossings` runs each block's shortest bench at seven crossings of the ranges beyond the sign-off corners (doc/crossings.md), `make mc-split` splits the threshold offset between the sinks and the mirror (doc/mismatch_split.md), and `make pex-max` extracts both drawn blocks with the kit's maximum wiring resistance (doc/max_resistance.md).
@@ -136,7 +144,7 @@ Write the datasheet from the last whole sign-off run:
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
-The threshold is set by the code on thr[5:0] in steps of 0.25 photoelectron from zero (one LSB, LSB_UA uA at the comparator at tt, a quarter of the measured single-cell peak of PEAK_UA uA, both from the dac bench in the channel's run of the results table), so the threshold in photoelectrons is code / 4. The comparator output goes high while four times the input signal exceeds the threshold current. The offset trim on trim[4:0] is a two's complement number from -16 to 15 in quarter LSB, which the DAC adds to the threshold with quarter- and half-LSB sources, one and two DAC units and a 4-LSB sink for the sign bit. Trim 0 is the untrimmed channel, and the benches drive it there. While the comparator's output is high, the comparator asserts hold, and the DAC sinks a copy of half the code's threshold current from the comparator input through hyst, so the output is released near half the threshold at every code and there is no hysteresis at code 0. The benches join hyst on the comparator's side of their ammeter, so the dac bench measures the rising threshold alone.
+The threshold is set by the code on thr[5:0] in steps of 0.25 photoelectron from zero (one LSB, 2.589 uA at the comparator at tt, a quarter of the measured single-cell peak of 10.36 uA, both from the dac bench in the channel's run of the results table), so the threshold in photoelectrons is code / 4. The comparator output goes high while four times the input signal exceeds the threshold current. The offset trim on trim[4:0] is a two's complement number from -16 to 15 in quarter LSB, which the DAC adds to the threshold with quarter- and half-LSB sources, one and two DAC units and a 4-LSB sink for the sign bit. Trim 0 is the untrimmed channel, and the benches drive it there. While the comparator's output is high, the comparator asserts hold, and the DAC sinks a copy of half the code's threshold current from the comparator input through hyst, so the output is released near half the threshold at every code and there is no hysteresis at code 0. The benches join hyst on the comparator's side of their ammeter, so the dac bench measures the rising threshold alone.
 
 ## Model
 
