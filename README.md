@@ -120,7 +120,7 @@ Run the tests of the bench measurements:
 
     make test
 
-Predict the pulse at the comparator input from the model of the loaded SiPM, and print the threshold error budget:
+Predict the pulse at the comparator input from the model of the loaded SiPM, and print the threshold error budget, from the project's root (from another folder, put the checkout on PYTHONPATH, as in `PYTHONPATH=/path/to/gon_sipm_readout`):
 
     /usr/bin/python3 -m gon_sipm_readout.model pulse --cells 4 --corner ff --temp 85 [--csv FILE] [--png FILE]
     /usr/bin/python3 -m gon_sipm_readout.model budget
