@@ -2,12 +2,16 @@
 
 .include benches/fixture.spice
 * A 1 TOhm shunt at every node lets the first cell pulse through at ss, 85 C,
-* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses. Where the
-* comparator switches, the step still collapsed in some run folders, on the
-* truncation-error test; gear of at most second order and a truncation
-* tolerance of 20 (7 by default) let it through. The 5 ns maximum step bounds
-* the quiet stretches; the simulator takes its own short steps at every edge.
-.option method=gear reltol=1e-4 rshunt=1e12 maxord=2 trtol=20
+* 1.32 V and ff, 85 C, 1.08 V, where the step otherwise collapses. A charge
+* tolerance of 1 fC (10 fC by default) lets the truncation-error test see the
+* comparator's internal nodes, whose charges are a few fC, so the step
+* shrinks as the comparator nears its switching point; with the default the
+* step stayed at its maximum up to that point, the Newton iterates of the
+* next step ran away and the solution turned NaN, from which the simulator
+* never recovers. Gear holds to at most second order. The 5 ns maximum step
+* bounds the quiet stretches; the simulator takes its own short steps at
+* every edge.
+.option method=gear reltol=1e-4 rshunt=1e12 maxord=2 chgtol=1e-15
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 2u {vdd})

@@ -1,7 +1,9 @@
 * Channel hits counted by the controller through d_cosim
 
 .include benches/fixture.spice
-.option method=gear reltol=1e-4
+* A charge tolerance of 1 fC lets the step shrink before the comparator
+* switches, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 1u {vdd})

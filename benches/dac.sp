@@ -1,9 +1,9 @@
 * Threshold DAC step and linearity in the channel
 
 .include benches/probed.spice
-* A truncation tolerance of 20 (7 by default) lets the code steps through,
-* where the step collapsed in one mismatch sample, as in the channel bench
-.option method=gear reltol=1e-4 trtol=20
+* A charge tolerance of 1 fC lets the step shrink before the comparator
+* flips during the code walk, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 * A short transient takes the single-cell peak at code 6 (1.5 p.e.), where
 * the comparator stays quiet with its input near the working point. A second

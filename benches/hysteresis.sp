@@ -1,9 +1,9 @@
 * Comparator trip and release against the threshold code and trim
 
 .include benches/probed.spice
-* A 1 TOhm shunt at every node and a truncation tolerance of 20 let the
-* comparator flip through on the extracted front end, as in the channel bench
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=20
+* A 1 TOhm shunt at every node, and a charge tolerance of 1 fC that lets the
+* step shrink before the comparator flips, as in the channel bench
+.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15
 
 * The cases run as slow ramps in one transient, because a DC sweep stalls
 * at every point where the comparator flips, and a second transient would

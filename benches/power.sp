@@ -3,7 +3,9 @@
 .include benches/fixture.spice
 .include benches/code.spice
 .param code=4
-.option method=gear reltol=1e-4
+* A charge tolerance of 1 fC lets the step shrink before the comparator
+* releases after start-up, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 vsupply vdd 0 pwl(0 0 2u {vdd})
 xsipm in cathode sipm nf=1 amp=0

@@ -2,9 +2,9 @@
 
 .include benches/fixture.spice
 .param noise_pa=68
-* A truncation tolerance of 20 (7 by default) lets the comparator switch
-* through, where the step collapsed at ff_hot, as in the channel bench
-.option method=gear reltol=1e-4 trtol=20
+* A charge tolerance of 1 fC lets the step shrink before the comparator
+* switches, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 * Input current noise from a seeded random source, held for 2 ns, whose
 * density matches the input-referred density of the noise bench at 10 MHz

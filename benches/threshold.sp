@@ -1,9 +1,9 @@
 * Threshold trip point at 1 p.e.
 
 .include benches/probed.spice
-* A 1 TOhm shunt at every node and a truncation tolerance of 20 let the
-* comparator flip through on the extracted front end, as in the channel bench
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=20
+* A 1 TOhm shunt at every node, and a charge tolerance of 1 fC that lets the
+* step shrink before the comparator flips, as in the channel bench
+.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15
 
 * The photoelectron is taken in this deck: the single-cell peak at the
 * comparator input at code 6 (1.5 p.e.), where the comparator stays quiet,
