@@ -219,7 +219,7 @@ the whole run named in the README.
      - The comparator's fixed 3.5 uA hysteresis exceeds a 0.25 p.e. threshold, so the output can stay high after an event, and no row counts that.
      - serious
      - The comparator gives its decision as hold, and the DAC removes a copy of half the threshold current from the comparator input while hold is high. The retrigger bench counts an output still high 150 ns after an event.
-     - Bench hysteresis, rows release_low and release_high (25 to 80% of the trip point at codes 1, 2, 4, 12, 32 and at trim -16 and 15, every corner; worst 29.9 and 61.9%); rows stuck_half_pe and stuck_one_pe (no value in that run: the retrigger bench stopped at ff_hot).
+     - Bench hysteresis, rows release_low and release_high (25 to 80% of the trip point at codes 1, 2, 4, 12, 32 and at trim -16 and 15, every corner; worst 29.6 and 61.8%); rows stuck_half_pe and stuck_one_pe (0 and 0).
    * - A5
      - The overload bench runs at zero threshold and never looks at the comparator output, so a comparator stuck after the event passes.
      - serious
@@ -229,10 +229,10 @@ the whole run named in the README.
      - A hysteresis copied from the code current follows the code, not the threshold, while the 8-LSB pedestal stands.
      - serious
      - Unsigned code thr[5:0] from zero and a signed trim trim[4:0] of quarter LSB (-16 to 15) in place of the pedestal; the copy is of the threshold bits alone.
-     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down (0.924 and 0.946 p.e. at tt, against 0.88).
+     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down (0.940 and 0.963 p.e. at tt, against 0.88).
    * - P2
      - A hysteresis current that joins the node ahead of the benches' ammeter would enter the DAC bench's step and DNL.
      - serious
      - The copy leaves the DAC through its own port hyst, which the benches join on the comparator's side of the ammeter.
-     - Rows dac_step (0.2498 p.e. at tt), dnl and dnl_mismatch (worst 0.0409 and 0.2 LSB).
+     - Rows dac_step (0.2498 p.e. at tt), dnl and dnl_mismatch (worst 0.0409 and 0.203 LSB).
 

@@ -26,12 +26,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit 7bd3eaf with an empty HOME, which failed: the input stage and the gain mirror PASS, and the channel FAIL, because the retrigger bench stopped with 'timestep too small' at ff_hot (3.9 us, as the comparator switched on noise), so its seven rows have no figure there; every other miss is listed in `signoff/pending`. The retrigger bench has since taken the truncation tolerance of 20 that the channel, threshold, hysteresis and DAC benches use (doc/failures.md, Benches), and the whole CI has not been run again on that change. The run took 64 minutes on 8 cores, while a crossing sweep and the model corners ran beside it on four and two cores, so it is no measure of CI time; the CI run before it, alone on the machine, was ended after 26 minutes, when a DAC mismatch sample had stopped. Summed over their runs, the run folders read dac 9123 s (35 runs), threshold 4266 s (35), retrigger 3630 s (5), pulse 2241 s (5), channel 1537 s (5), hysteresis 1400 s (5), overload 675 s (5), step 597 s (1), noise 440 s (5), cosim 308 s (1) and every other bench under 300 s. The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit 1cb5f50 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The run took 68 minutes on 8 cores with nothing else running, over the 30 minutes that CI aims at (listed in `signoff/pending`). Summed over their runs, the run folders read dac 9482 s (35 runs), retrigger 6326 s (5), threshold 2607 s (35), hysteresis 1924 s (5), pulse 1102 s (5), channel 1005 s (5), overload 754 s (5), step 669 s (1), cosim 404 s (1) and every other bench under 300 s. The benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs and costs part of that time (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-24 01:31 UTC, verdict FAIL. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-24 05:22 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,10 +45,10 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 01:31 UTC, verdict FAIL. Wor
 | Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | missed on the schematic (stretch) |
 | Single-cell 1/e recovery at the comparator input | at most 45 | 26.538 | ns | ss_hot | 17.284 | 26.538 | met on the schematic |
 | Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3895 |  | ff_hot | 3.3895 | 5.6471 | missed on the schematic (stretch) |
-| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.29625 | p.e. | tt, sigma of 30 samples | 0.29625 | 0.29625 | met on the schematic |
-| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.24983 | p.e. | tt | 0.24983 | 0.24983 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040935 | LSB | ss_cold | 0.0058246 | 0.040935 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20031 | LSB | tt sample 15 | 0.021452 | 0.20031 | met on the schematic |
+| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.29605 | p.e. | tt, sigma of 30 samples | 0.29605 | 0.29605 | met on the schematic |
+| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.2498 | p.e. | tt | 0.2498 | 0.2498 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040883 | LSB | ss_cold | 0.0036683 | 0.040883 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.203 | LSB | tt sample 15 | 0.0218 | 0.203 | met on the schematic |
 | Channel and bias power, idle, from a transient | at most 3 | 1.9349 | mW | tt | 1.9349 | 1.9349 | met on the schematic |
 | Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.5457 | % | ff_cold | 0.2675 | 4.5457 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -56,25 +56,25 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 01:31 UTC, verdict FAIL. Wor
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.4843 | ns | tt | 1.4843 | 1.4843 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.11267 | p.e. | ss_hot | 0.021584 | 0.11267 | met on the schematic |
+| Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.11396 | p.e. | ss_hot | 0.02267 | 0.11396 | met on the schematic |
 | Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.289 | deg | ff_hot | 45.289 | 51.453 | met on the schematic |
 | Threshold DAC step from the cell amplitudes that fire codes 4 and 8, transient | at least 0.2375, at most 0.2625 | 0.25 | p.e. | tt | 0.25 | 0.25 | met on the schematic |
 | Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 54.202 | deg | ff_cold | 54.202 | 67.356 | met on the schematic |
 | Highest input voltage during a 3000-cell event | at most 0.6 | 1.0992 | V | ss_cold | 1.0762 | 1.0992 | missed on the schematic |
 | Input back within 50 mV of its idle level after a 3000-cell event, before the first test cell at 0.2 us | at most 200 | 120 | ns | ss_cold | 99.5 | 120 | met on the schematic |
 | First single cell after a 3000-cell event from which each test cell gives exactly one output edge, code 2 (0.5 p.e.) | at most 1 | 0.5 | us | ss_cold | 0.2 | 0.5 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
-| Single-cell events missed with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
-| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
-| Single-cell events after which the output is still high 150 ns on, with input noise, code 2 (0.5 p.e.) | at most 0 |  |  |  |  |  | not measured |
-| Single-cell events after which the output is still high 150 ns on, with input noise, code 4 (1 p.e.) | at most 0 |  |  |  |  |  | not measured |
-| Single-cell events after which the output is still high 150 ns on, with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 |  |  |  |  |  | not measured (stretch) |
-| Extra output pulses over five single-cell events with input noise, code 4 (1 p.e., where about half the events fire) | at most 0 |  |  |  |  |  | not measured |
-| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 |  |  |  |  |  | not measured (stretch) |
-| Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.897 | % | ss_hot | 29.897 | 30.799 | met on the schematic |
-| Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.927 | % | ff_hot | 56.455 | 61.927 | met on the schematic |
-| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.92392 | p.e. | tt | 0.92392 | 0.92392 | met on the schematic |
-| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.94562 | p.e. | tt | 0.94562 | 0.94562 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Single-cell events missed with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 | 1 |  | tt | 0 | 1 | missed on the schematic |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 4 (1 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic (stretch) |
+| Extra output pulses over five single-cell events with input noise, code 4 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 10 |  | ff_cold | 2 | 10 | missed on the schematic (stretch) |
+| Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.599 | % | ff_cold | 29.599 | 30.647 | met on the schematic |
+| Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.8 | % | ff_hot | 56.288 | 61.8 | met on the schematic |
+| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.94047 | p.e. | tt | 0.94047 | 0.94047 | met on the schematic |
+| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.96257 | p.e. | tt | 0.96257 | 0.96257 | met on the schematic |
 | Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 55.853 | deg | ff_hot | 55.853 | 65.332 | met on the schematic |
 | Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources), idle channel | at least 20 | 33.983 | mV | ff_hot | 33.983 | 51.408 | met on the schematic |
@@ -83,7 +83,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 01:31 UTC, verdict FAIL. Wor
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-24 00:29 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-24 04:16 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Run: `signoff run signoff/input_stage.toml`, 2026-12-24 00:29 UTC, verdict PASS.
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 00:29 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 04:16 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
