@@ -1,8 +1,9 @@
 * Threshold DAC step and linearity in the channel
 
 .include benches/probed.spice
-* A charge tolerance of 1 fC lets the step shrink before the comparator
-* flips during the code walk, as in the channel bench
+* A charge tolerance of 1 fC lets the step shrink where the comparator can
+* switch, as in the channel bench: at code 0, ahead of the walk, where the
+* threshold is zero and one mismatch sample once stopped
 .option method=gear reltol=1e-4 chgtol=1e-15
 
 * A short transient takes the single-cell peak at code 6 (1.5 p.e.), where
