@@ -25,9 +25,12 @@ cpad in 0 {detector ? 1f : 1p}
 .control
 save v(in) v(xdut.xchannel.xfront_end.sense) v(xdut.xchannel.xfront_end.xinput_stage.sink)
 + v(xdut.xchannel.xfront_end.xinput_stage.sink_sense)
+* Each analysis starts with no plot, so one whose operating point fails
+* prints no figure rather than the one before it.
 foreach attached 1 0
   alterparam detector = $attached
   reset
+  destroy all
   ac dec 40 10k 10g
   let loop = -v(in) / v(xdut.xchannel.xfront_end.sense)
   let magnitude = abs(loop)
@@ -57,6 +60,7 @@ end
 alterparam base_injection = 1
 alterparam detector = 1
 reset
+destroy all
 ac dec 40 10k 10g
 let loop = -v(xdut.xchannel.xfront_end.xinput_stage.sink) / v(xdut.xchannel.xfront_end.xinput_stage.sink_sense)
 let magnitude = abs(loop)
