@@ -26,7 +26,7 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit 1cb5f50 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The run took 68 minutes on 8 cores with nothing else running, over the 30 minutes that CI aims at (listed in `signoff/pending`). Summed over their runs, the run folders read dac 9482 s (35 runs), retrigger 6326 s (5), threshold 2607 s (35), hysteresis 1924 s (5), pulse 1102 s (5), channel 1005 s (5), overload 754 s (5), step 669 s (1), cosim 404 s (1) and every other bench under 300 s. The benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs and costs part of that time (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit 1cb5f50 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The run took 68 minutes on 8 cores with nothing else running, over the 30 minutes that CI aims at (listed in `signoff/pending`). Summed over their runs, the run folders read dac 9482 s (35 runs), retrigger 6326 s (5), threshold 2607 s (35), hysteresis 1924 s (5), pulse 1102 s (5), channel 1005 s (5), overload 754 s (5), step 669 s (1), cosim 404 s (1) and every other bench under 300 s. The benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs and costs part of that time (doc/failures.md, Benches). A later clean-clone CI run, of 6b8ca90, whose only change was the order of the benches in the channel configuration, failed: on its extraction the loop bench found no operating point at ff_cold and ss_cold (`signoff/pending`, loop_operating_point), so the channel has not yet passed two runs in a row. The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
