@@ -101,7 +101,7 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 
 **Figures from a transient that stopped.** The hysteresis bench above still printed its figures (a trim step of 3055 p.e.), because a failed measurement left the value of the case before it, and the DAC bench would have taken stale codes the same way. The hysteresis bench now prints figures only when the transient reached its end and all 19 crossings were found; the DAC bench takes only the codes whose window lies inside the transient and prints nothing from fewer than 64. A known-answer test of the hysteresis measurement checks both.
 
-**Channel bench stopped at tt.** After the threshold code, trim and hysteresis went into the DAC, the channel bench stopped at tt 3.9 ns into the first cell pulse, 'timestep too small' at vref, with the 1 TOhm shunt in place; the other four corners passed. The same deck passed at tt with no shunt, and with the shunt and gear held to at most second order (`maxord=2`), which then passed at all five corners (`signoff sim signoff/readout.toml channel --samples 0`). In the next CI run on a clean clone, whose new extraction of the same layout names the parasitic nodes differently, the same deck stopped at ss_cold 49 ns into the sixth pulse, where the comparator releases; with a 10 ns step the threshold bench had stopped at its trip point in two of 30 mismatch samples. On copies of the two channel decks that stopped every time, the KLU solver, a relative tolerance of 1e-3, larger absolute tolerances and 50 iterations a step stopped at the same point, while a truncation tolerance of 20 (`trtol`, 7 by default), a charge tolerance of 1 pC and trapezoidal integration each ran through; this was read as a collapse on the truncation-error test, which the entry below corrects. The channel, threshold and hysteresis benches now run with `trtol=20`, and so does the DAC bench, whose mismatch sample 17 then stopped at 281 ns in the following CI run, between two codes. In the CI run after that, the retrigger bench stopped at ff_hot (3.905 us) as the comparator switched on noise, and it takes `trtol=20` too; a copy of that run folder with it ran through, with 0 missed events, extra pulses and stuck outputs at code 2 and one false fire, the case that `signoff/pending` lists at tt. At the crossings of the ranges the channel bench still stopped at four of seven (ss_hot_hv, ff_cold_lv, ff_hot_wcs and ss_cold_bcs) and the hysteresis bench at ff_cold_lv; these were listed in `signoff/pending` until the stop itself was found (next entry). An attempt that replaced the comparator's rppd feedback resistor, whose model warns of a voltage past its vmax there, by an NMOS in triode ran through one of the two decks but stopped in a third run at tt, and moved the single-cell peak from 10.37 to 10.97 uA (DAC step 0.236 p.e.), so the rppd stays.
+**Channel bench stopped at tt.** After the threshold code, trim and hysteresis went into the DAC, the channel bench stopped at tt 3.9 ns into the first cell pulse, 'timestep too small' at vref, with the 1 TOhm shunt in place; the other four corners passed. The same deck passed at tt with no shunt, and with the shunt and gear held to at most second order (`maxord=2`), which then passed at all five corners (`signoff sim signoff/readout.toml channel --samples 0`). In the next CI run on a clean clone, whose new extraction of the same layout names the parasitic nodes differently, the same deck stopped at ss_cold 49 ns into the sixth pulse, where the comparator releases; with a 10 ns step the threshold bench had stopped at its trip point in two of 30 mismatch samples. On copies of the two channel decks that stopped every time, the KLU solver, a relative tolerance of 1e-3, larger absolute tolerances and 50 iterations a step stopped at the same point, while a truncation tolerance of 20 (`trtol`, 7 by default), a charge tolerance of 1 pC and trapezoidal integration each ran through; this was read as a collapse on the truncation-error test, which the entry below corrects. The channel, threshold and hysteresis benches then ran with `trtol=20` (since replaced, next entry), and so did the DAC bench, whose mismatch sample 17 then stopped at 281 ns in the following CI run, between two codes. In the CI run after that, the retrigger bench stopped at ff_hot (3.905 us) as the comparator switched on noise, and it took `trtol=20` too; a copy of that run folder with it ran through, with 0 missed events, extra pulses and stuck outputs at code 2 and one false fire, the case that `signoff/pending` lists at tt. At the crossings of the ranges the channel bench still stopped at four of seven (ss_hot_hv, ff_cold_lv, ff_hot_wcs and ss_cold_bcs) and the hysteresis bench at ff_cold_lv; these were listed in `signoff/pending` until the stop itself was found (next entry). An attempt that replaced the comparator's rppd feedback resistor, whose model warns of a voltage past its vmax there, by an NMOS in triode ran through one of the two decks but stopped in a third run at tt, and moved the single-cell peak from 10.37 to 10.97 uA (DAC step 0.236 p.e.), so the rppd stays.
 
 **The stop itself: a step onto the comparator's switching point.** With ngspice's debug output on (`set ngdebug`), a copy of the channel deck that stopped at ss_cold in a clean-clone CI run (2.045 us, where the comparator releases after start-up) and a copy of the ff_hot_wcs crossing deck (22.069 us) both print 'non-convergence, node vref is nan' before the stop: the solution itself turned NaN. The saved waveform shows why. Up to the switching point the comparator's decision node ramped for about 20 ns at the 5 ns maximum step, because the truncation-error test ignores charges below the charge tolerance (10 fC by default) and the comparator's internal nodes hold only a few fC; the next step jumped onto the point where the hysteresis loop switches, where the linearised circuit is likely close to singular, and its Newton iterates ran away (not traced iterate by iterate). A lone PMOS started from 10 kV in a transient gives the same NaN, and in ngspice's transient loop, as read in its source, a smaller retry starts from the last failed iterate, so the run never recovered; vref is only the first node that the convergence test reads. With a 2 ns maximum step the same ss_cold deck switched in steps of 20 to 30 ps and ran through. A charge tolerance of 1 fC (`chgtol=1e-15`) lets the test see those nodes, so the step shrinks before the switching point: with it and the default truncation tolerance of 7, the ss_cold deck, the four channel crossings that had stopped (ss_hot_hv, ff_cold_lv, ff_hot_wcs, ss_cold_bcs; 0 errors each) and the hysteresis crossing ff_cold_lv (releases 30.6 to 56.9%) all ran through on their own extractions; a tolerance of 0.1 fC with a truncation tolerance of 20 ran the ss_cold deck and the four channel crossings through as well, but took the DAC bench at tt to 342 s. The KLU solver still stopped three of the four channel crossings. The channel, threshold, hysteresis, DAC, retrigger, co-simulation and power benches now run with `chgtol=1e-15` and the default truncation tolerance; at tt, on one extraction, this took the channel bench from 184 to 231 s, the DAC bench from 144 to 243 s, the threshold bench from 66 to 84 s and the hysteresis bench from 236 to 318 s (run-folder copies, eight at once on eight cores). The pulse, step and overload benches keep steps of at most 50 ps to 0.5 ns through the switching and were left as they are. In the clean-clone CI run of the README's results no bench stopped, and the crossing sweep (doc/crossings.md) ran all seven crossings through. The tighter step moved the trim shifts at tt from 0.924 and 0.946 to 0.940 and 0.963 p.e. and the least release share from 29.9 to 29.6%, most likely the time-step error that the looser test had left in those figures (not checked by a run at a still tighter tolerance).
 
