@@ -19,7 +19,7 @@ PROCESS := $(firstword $(subst _, ,$(CORNER)))
 SIGNOFF_CORNER := $(if $(filter ss,$(PROCESS)),ss_cold,$(if $(filter ff,$(PROCESS)),ff_hot,tt))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: help netlist layout lvs pex pex-max sim bench mc mc-split crossings test signoff datasheet clean
+.PHONY: help netlist layout lvs pex pex-max sim bench mc mc-split crossings nodeset test signoff datasheet clean
 
 help:
 	@echo "make netlist                 netlist every xschem cell into $(NETLIST_DIR)"
@@ -31,6 +31,7 @@ help:
 	@echo "make mc                      threshold offset over 30 fixed-seed mismatch samples at tt"
 	@echo "make mc-split                threshold offset with mismatch only in the sinks, then only in the mirror"
 	@echo "make crossings               shortest benches at the crossings of the ranges, into doc/crossings.md"
+	@echo "make nodeset                 working-point nodesets of the loop and rin benches, from a loop run at tt"
 	@echo "make model-corners           model bench at the five corners, corner files into gon_sipm_readout/corners"
 	@echo "make logic                   controller RTL: self-checking Icarus bench and reset test"
 	@echo "make flow                    controller through the stock OpenROAD flow: slacks, routing violations"
@@ -113,6 +114,11 @@ mc-split: netlist
 
 crossings: netlist layout
 	$(PYTHON) tools/sweep.py crossings
+
+# Solve the working point from the loop bench's run folder at tt
+nodeset: netlist layout
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --out build/nodeset
+	$(PYTHON) tools/nodeset.py --run build/nodeset/spec/loop/tt
 
 # Run the model bench at every corner, two at a time, and copy its corner
 # files into the package. A corner that misses model_agreement still writes

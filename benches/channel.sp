@@ -10,8 +10,9 @@
 * next step ran away and the solution turned NaN, from which the simulator
 * never recovers. Gear holds to at most second order. The 5 ns maximum step
 * bounds the quiet stretches; the simulator takes its own short steps at
-* every edge.
-.option method=gear reltol=1e-4 rshunt=1e12 maxord=2 chgtol=1e-15
+* every edge. KLU factors the extracted front end's matrix about five times
+* faster than the default solver (the DAC bench at tt: 95 s down to 19 s).
+.option method=gear reltol=1e-4 rshunt=1e12 maxord=2 chgtol=1e-15 klu
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 2u {vdd})

@@ -2,8 +2,8 @@
 
 .include benches/fixture.spice
 * A charge tolerance of 1 fC lets the step shrink before the comparator
-* switches, as in the channel bench
-.option method=gear reltol=1e-4 chgtol=1e-15
+* switches, and KLU, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 
 * supply ramp from zero through the source resistance
 vsupply vdd_source 0 pwl(0 0 1u {vdd})

@@ -3,8 +3,9 @@
 .include benches/probed.spice
 * A charge tolerance of 1 fC lets the step shrink where the comparator can
 * switch, as in the channel bench: at code 0, ahead of the walk, where the
-* threshold is zero and one mismatch sample once stopped
-.option method=gear reltol=1e-4 chgtol=1e-15
+* threshold is zero and one mismatch sample once stopped. KLU as in the
+* channel bench.
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 
 * A short transient takes the single-cell peak at code 6 (1.5 p.e.), where
 * the comparator stays quiet with its input near the working point. A second

@@ -2,8 +2,8 @@
 
 .include benches/probed.spice
 * A 1 TOhm shunt at every node, and a charge tolerance of 1 fC that lets the
-* step shrink before the comparator flips, as in the channel bench
-.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15
+* step shrink before the comparator flips, and KLU, as in the channel bench
+.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 klu
 
 * The cases run as slow ramps in one transient, because a DC sweep stalls
 * at every point where the comparator flips, and a second transient would

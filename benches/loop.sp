@@ -2,7 +2,12 @@
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=0
+.include benches/nodeset.spice
+* Code 4 (1 p.e.) keeps the comparator idle, off its decision point, and the
+* nodesets start the solver at the working point. At code 0 without them,
+* gmin and source stepping failed on some extractions after the first Newton
+* iterations turned NaN.
+.param code=4
 
 * The loop is opened at the regulator's sense line. The source shorts the
 * line's resistor and injects in series, which is exact here because the

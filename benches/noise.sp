@@ -6,7 +6,8 @@
 
 * The figure is an estimate from .noise at the operating point, integrated
 * from 1 kHz to 1 GHz. hsense turns the comparator input current into a
-* voltage for .noise and loads nothing.
+* voltage for .noise and loads nothing. The deck keeps the default solver,
+* because this ngspice refuses .noise with KLU.
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 t0=100n
 iinject 0 in dc 0 ac 1

@@ -13,8 +13,9 @@ xcell1 in cathode sipm nf=1 n=2 t0=220n amp=1
 xcell2 in cathode sipm nf=1 n=2 t0=520n amp=1
 xcell3 in cathode sipm nf=1 n=2 t0=1020n amp=1
 
-* use gear, because the 50 ps avalanche edge stalls trapezoidal steps
-.option method=gear reltol=1e-4
+* use gear, because the 50 ps avalanche edge stalls trapezoidal steps, and
+* KLU as in the channel bench
+.option method=gear reltol=1e-4 klu
 .control
 save v(in) v(out) v(vdd)
 tran 0.5n 1.1u

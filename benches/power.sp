@@ -4,8 +4,8 @@
 .include benches/code.spice
 .param code=4
 * A charge tolerance of 1 fC lets the step shrink before the comparator
-* releases after start-up, as in the channel bench
-.option method=gear reltol=1e-4 chgtol=1e-15
+* releases after start-up, and KLU, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 
 vsupply vdd 0 pwl(0 0 2u {vdd})
 xsipm in cathode sipm nf=1 amp=0

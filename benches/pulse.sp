@@ -10,7 +10,8 @@ Single-cell pulse at the comparator input
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf={cells} n=3600 t0=300n amp=1
 
-.option method=gear reltol=1e-4
+* KLU, as in the channel bench
+.option method=gear reltol=1e-4 klu
 .control
 save vprobe#branch v(out)
 tran 20p 550n 0 50p

@@ -3,8 +3,8 @@
 .include benches/fixture.spice
 .param noise_pa=68
 * A charge tolerance of 1 fC lets the step shrink before the comparator
-* switches, as in the channel bench
-.option method=gear reltol=1e-4 chgtol=1e-15
+* switches, and KLU, as in the channel bench
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 
 * Input current noise from a seeded random source, held for 2 ns, whose
 * density matches the input-referred density of the noise bench at 10 MHz

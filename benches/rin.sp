@@ -2,7 +2,9 @@ Input resistance of the regulated input
 
 .include benches/fixture.spice
 .include benches/code.spice
-.param code=0
+.include benches/nodeset.spice
+* code 4 and the working point, as in the loop bench
+.param code=4
 
 vdd vdd 0 {vdd}
 xsipm in cathode sipm nf=1 n=3600 amp=0

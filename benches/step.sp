@@ -4,7 +4,8 @@
 .include benches/code.spice
 .param code=4
 .param amp=1
-.option method=gear reltol=1e-4
+* KLU, as in the channel bench
+.option method=gear reltol=1e-4 klu
 
 * A single-cell pulse is scaled until the comparator fires, at codes 4
 * and 8 (1 and 2 p.e.). Seven halvings of a 1 p.e.

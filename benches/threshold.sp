@@ -2,8 +2,8 @@
 
 .include benches/probed.spice
 * A 1 TOhm shunt at every node, and a charge tolerance of 1 fC that lets the
-* step shrink before the comparator flips, as in the channel bench
-.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15
+* step shrink before the comparator flips, and KLU, as in the channel bench
+.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 klu
 
 * The photoelectron is taken in this deck: the single-cell peak at the
 * comparator input at code 6 (1.5 p.e.), where the comparator stays quiet,

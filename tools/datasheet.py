@@ -295,7 +295,7 @@ def rin_section(runs, configs, plot):
     datasheet_plots.impedance(plot, curves, spec["max"], 1e6)
     return [f"![input impedance]({plot.name})", "",
             "The figure shows the magnitude of the impedance into `in` with a dark SiPM attached and the threshold "
-            f"at code 0. The row holds it to at most {spec['max']:g} Ohm at 1 MHz, marked by the triangle.", "",
+            f"at code 4. The row holds it to at most {spec['max']:g} Ohm at 1 MHz, marked by the triangle.", "",
             made_by(sources, "rin"), "",
             "| Corner | At 1 MHz (Ohm) | At the lowest frequency (Ohm) | Highest in the sweep (Ohm) |",
             "|---|---|---|---|"] + rows + [""]
@@ -371,8 +371,9 @@ def dac_section(runs, plot):
                     f"| {printed:.3g} at {worst} to {worst + 1} | {figure(figures, 'inl_lsb', log):.3g} |")
     datasheet_plots.dac(plot, curves)
     return [f"![threshold DAC]({plot.name})", "",
-            "The upper plot shows the current at the comparator input against the code, from an operating point at "
-            "each code with no signal, counted from code 0 in the direction in which the threshold rises. The lower "
+            "The upper plot shows the current at the comparator input against the code, as the mean from 33 to 48 ns "
+            "into each code's 50 ns step in a walk through the codes with no signal, counted from code 0 in the "
+            "direction in which the threshold rises. The lower "
             "plot shows the differential nonlinearity of each step against the mean step from code 0 to 63.", "",
             made_by(sources, "dac"), "",
             "| Corner | LSB (uA) | Single-cell peak (uA) | Step (p.e.) | Full scale (uA) | Worst DNL (LSB), at code "
