@@ -214,7 +214,7 @@ the whole run named in the README.
      - The regulator's top PMOS pair is in triode at every corner, so the input resistance is set by the DC gain; the cascode amplifier's pair in the input stage is 31 mV in triode at ff_hot.
      - serious
      - Regulator pair at 104u/0.85u with a new cascode bias and a smaller folding node; the amplifier's loads widened to 4u/4u.
-     - Row saturation_margin; rows input_resistance (worst 4.29 Ohm), phase_margin (worst 52 deg), phase_margin_no_detector (now met, worst 45.3 deg) and base_cascode_margin (worst 55.9 deg) at every corner.
+     - Row saturation_margin; rows input_resistance (worst 4.29 Ohm), phase_margin (worst 52.1 deg), phase_margin_no_detector (now met, worst 45.6 deg) and base_cascode_margin (worst 56.1 deg) at every corner.
    * - A4
      - The comparator's fixed 3.5 uA hysteresis exceeds a 0.25 p.e. threshold, so the output can stay high after an event, and no row counts that.
      - serious

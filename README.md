@@ -26,12 +26,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit 1cb5f50 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The run took 68 minutes on 8 cores with nothing else running, over the 30 minutes that CI aims at (listed in `signoff/pending`). Summed over their runs, the run folders read dac 9482 s (35 runs), retrigger 6326 s (5), threshold 2607 s (35), hysteresis 1924 s (5), pulse 1102 s (5), channel 1005 s (5), overload 754 s (5), step 669 s (1), cosim 404 s (1) and every other bench under 300 s. The benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs and costs part of that time (doc/failures.md, Benches). A later clean-clone CI run, of 6b8ca90, whose only change was the order of the benches in the channel configuration, failed: on its extraction the loop bench found no operating point at ff_cold and ss_cold (`signoff/pending`, loop_operating_point), so the channel has not yet passed two runs in a row. The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit e6b41c4 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 26 minutes on 8 cores with nothing else running, of which the channel's benches took 23 minutes. Summed over their runs, the run folders read dac 3237 s (35 runs), retrigger 2187 s (5), threshold 905 s (35), hysteresis 707 s (5), channel 435 s (5), pulse 432 s (5), overload 269 s (5), step 237 s (1) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run before it took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point, after the loop bench had found no operating point at two corners on one extraction (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-24 05:22 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-24 09:43 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,16 +39,16 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 05:22 UTC, verdict OPEN. Wor
 | Wrong fire decisions of the whole channel from power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias settled after the supply ramp, fast and slow ramps | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Bias reference current after start-up, lowest of both ramps | at least 1 | 6.1457 | uA | ss_cold | 6.1457 | 15.249 | met on the schematic |
-| Regulation-loop phase margin with the SiPM model attached | at least 50 | 51.999 | deg | ff_cold | 51.999 | 63.516 | met on the schematic |
-| Input resistance at 1 MHz | at most 10 | 4.2854 | Ohm | ss_hot | 1.7983 | 4.2854 | met on the schematic |
+| Regulation-loop phase margin with the SiPM model attached | at least 50 | 52.097 | deg | ff_cold | 52.097 | 64.177 | met on the schematic |
+| Input resistance at 1 MHz | at most 10 | 4.2854 | Ohm | ss_hot | 1.7982 | 4.2854 | met on the schematic |
 | Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | met on the schematic |
 | Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | missed on the schematic (stretch) |
 | Single-cell 1/e recovery at the comparator input | at most 45 | 26.538 | ns | ss_hot | 17.284 | 26.538 | met on the schematic |
 | Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3895 |  | ff_hot | 3.3895 | 5.6471 | missed on the schematic (stretch) |
 | Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.29605 | p.e. | tt, sigma of 30 samples | 0.29605 | 0.29605 | met on the schematic |
 | Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.2498 | p.e. | tt | 0.2498 | 0.2498 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040883 | LSB | ss_cold | 0.0036683 | 0.040883 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.203 | LSB | tt sample 15 | 0.0218 | 0.203 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040896 | LSB | ss_cold | 0.0044663 | 0.040896 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20295 | LSB | tt sample 15 | 0.021913 | 0.20295 | met on the schematic |
 | Channel and bias power, idle, from a transient | at most 3 | 1.9349 | mW | tt | 1.9349 | 1.9349 | met on the schematic |
 | Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.5457 | % | ff_cold | 0.2675 | 4.5457 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -57,7 +57,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 05:22 UTC, verdict OPEN. Wor
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.11396 | p.e. | ss_hot | 0.02267 | 0.11396 | met on the schematic |
-| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.289 | deg | ff_hot | 45.289 | 51.453 | met on the schematic |
+| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.551 | deg | ff_hot | 45.551 | 51.565 | met on the schematic |
 | Threshold DAC step from the cell amplitudes that fire codes 4 and 8, transient | at least 0.2375, at most 0.2625 | 0.25 | p.e. | tt | 0.25 | 0.25 | met on the schematic |
 | Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 54.202 | deg | ff_cold | 54.202 | 67.356 | met on the schematic |
 | Highest input voltage during a 3000-cell event | at most 0.6 | 1.0992 | V | ss_cold | 1.0762 | 1.0992 | missed on the schematic |
@@ -75,7 +75,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 05:22 UTC, verdict OPEN. Wor
 | Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.8 | % | ff_hot | 56.288 | 61.8 | met on the schematic |
 | Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.94047 | p.e. | tt | 0.94047 | 0.94047 | met on the schematic |
 | Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.96257 | p.e. | tt | 0.96257 | 0.96257 | met on the schematic |
-| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 55.853 | deg | ff_hot | 55.853 | 65.332 | met on the schematic |
+| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 56.102 | deg | ff_hot | 56.102 | 65.352 | met on the schematic |
 | Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources), idle channel | at least 20 | 33.983 | mV | ff_hot | 33.983 | 51.408 | met on the schematic |
 <!-- end of results -->
@@ -83,7 +83,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 05:22 UTC, verdict OPEN. Wor
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-24 04:16 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-24 09:18 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Run: `signoff run signoff/input_stage.toml`, 2026-12-24 04:16 UTC, verdict PASS.
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 04:16 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 09:18 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Write the datasheet from the last whole sign-off run:
 
     make datasheet
 
-`bash .ci/run` installs the Debian packages that the tests and plots use, then runs the tests, the sign-off of every configuration and the datasheet. `make help` lists the other targets. `make bench CORNER=ss VDD=1.08 TEMP=-40 CELLS=1` runs the whole channel on transistors at one process, supply and temperature, first the function bench and then the pulse of CELLS fired cells, and `make mc` runs the threshold over 30 mismatch samples. `make model-corners` refreshes the model's corner files from the model bench at the five corners, `make logic` runs the controller's Icarus benches and `make flow` takes the controller through the stock OpenROAD flow.
+`bash .ci/run` installs the Debian packages that the tests and plots use, then runs the tests, the sign-off of every configuration and the datasheet. `make help` lists the other targets. `make bench CORNER=ss VDD=1.08 TEMP=-40 CELLS=1` runs the whole channel on transistors at one process, supply and temperature, first the function bench and then the pulse of CELLS fired cells, and `make mc` runs the threshold over 30 mismatch samples. `make model-corners` refreshes the model's corner files from the model bench at the five corners, `make nodeset` rewrites the working-point nodesets of the loop and rin benches (`benches/nodeset.spice`) after a change to the circuit, `make logic` runs the controller's Icarus benches and `make flow` takes the controller through the stock OpenROAD flow.
 
 ## Design
 
