@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Working-point nodesets for the benches that solve an AC operating point."""
 import argparse
+import os
 import pathlib
 import re
 import subprocess
@@ -28,7 +29,7 @@ def solve(run_folder, work):
     (work / "run.sp").write_text(deck)
     spice = run_folder.parents[2] / "spice"
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                            env={"SPICE_USERINIT_DIR": str(spice), "PATH": "/usr/bin:/bin:/usr/local/bin"})
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(spice)})
     nodes = work / "nodes.txt"
     if result.returncode != 0 or not nodes.exists():
         sys.exit(f"nodeset: the operating point in {work} failed")
