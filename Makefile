@@ -99,17 +99,17 @@ pex-max: $(DRAWN:%=$(LAYOUT_DIR)/%.gds) netlist
 	} > doc/max_resistance.md
 	@cat doc/max_resistance.md
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-bench: netlist
+bench: netlist layout
 	signoff sim $(CONFIG) channel --corner $(SIGNOFF_CORNER) $(AT)
 	signoff sim $(CONFIG) pulse --corner $(SIGNOFF_CORNER) $(AT) --at cells=$(CELLS)
 
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) threshold --corner tt --samples 30
 
-mc-split: netlist
+mc-split: netlist layout
 	$(PYTHON) tools/sweep.py mc-split
 
 crossings: netlist layout
