@@ -229,7 +229,7 @@ the whole run named in the README.
      - A hysteresis copied from the code current follows the code, not the threshold, while the 8-LSB pedestal stands.
      - serious
      - Unsigned code thr[5:0] from zero and a signed trim trim[4:0] of quarter LSB (-16 to 15) in place of the pedestal; the copy is of the threshold bits alone.
-     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down (0.940 and 0.963 p.e. at tt, against 0.88).
+     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down (0.940 and 0.963 p.e. at tt, against 0.89).
    * - P2
      - A hysteresis current that joins the node ahead of the benches' ammeter would enter the DAC bench's step and DNL.
      - serious
