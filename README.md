@@ -26,12 +26,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit e6b41c4 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 26 minutes on 8 cores with nothing else running, of which the channel's benches took 23 minutes. Summed over their runs, the run folders read dac 3237 s (35 runs), retrigger 2187 s (5), threshold 905 s (35), hysteresis 707 s (5), channel 435 s (5), pulse 432 s (5), overload 269 s (5), step 237 s (1) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run before it took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point, after the loop bench had found no operating point at two corners on one extraction (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit 5eef652 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 26 minutes on 8 cores with nothing else running, of which the channel's benches took 23 minutes, as in the run of e6b41c4 before it, which passed in the same way. Summed over their runs, the run folders read dac 3143 s (35 runs), retrigger 2086 s (5), threshold 948 s (35), hysteresis 704 s (5), channel 444 s (5), pulse 418 s (5), overload 246 s (5), step 237 s (1) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point, after the loop bench had found no operating point at two corners on one extraction (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-24 09:43 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-24 10:26 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,10 +47,10 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 09:43 UTC, verdict OPEN. Wor
 | Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3895 |  | ff_hot | 3.3895 | 5.6471 | missed on the schematic (stretch) |
 | Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.29605 | p.e. | tt, sigma of 30 samples | 0.29605 | 0.29605 | met on the schematic |
 | Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.2498 | p.e. | tt | 0.2498 | 0.2498 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040896 | LSB | ss_cold | 0.0044663 | 0.040896 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20295 | LSB | tt sample 15 | 0.021913 | 0.20295 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040878 | LSB | ss_cold | 0.0041517 | 0.040878 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20298 | LSB | tt sample 15 | 0.021915 | 0.20298 | met on the schematic |
 | Channel and bias power, idle, from a transient | at most 3 | 1.9349 | mW | tt | 1.9349 | 1.9349 | met on the schematic |
-| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.5457 | % | ff_cold | 0.2675 | 4.5457 | met on the schematic |
+| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.5457 | % | ff_cold | 0.26749 | 4.5457 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.4843 | ns | tt | 1.4843 | 1.4843 | met |
@@ -73,8 +73,8 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 09:43 UTC, verdict OPEN. Wor
 | Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 10 |  | ff_cold | 2 | 10 | missed on the schematic (stretch) |
 | Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.599 | % | ff_cold | 29.599 | 30.647 | met on the schematic |
 | Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.8 | % | ff_hot | 56.288 | 61.8 | met on the schematic |
-| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.94047 | p.e. | tt | 0.94047 | 0.94047 | met on the schematic |
-| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.293 p.e. at tt over 30 samples) | at least 0.88 | 0.96257 | p.e. | tt | 0.96257 | 0.96257 | met on the schematic |
+| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.296 p.e. at tt over 30 samples) | at least 0.89 | 0.94047 | p.e. | tt | 0.94047 | 0.94047 | met on the schematic |
+| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.296 p.e. at tt over 30 samples) | at least 0.89 | 0.96257 | p.e. | tt | 0.96257 | 0.96257 | met on the schematic |
 | Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 56.102 | deg | ff_hot | 56.102 | 65.352 | met on the schematic |
 | Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources), idle channel | at least 20 | 33.983 | mV | ff_hot | 33.983 | 51.408 | met on the schematic |
@@ -83,7 +83,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 09:43 UTC, verdict OPEN. Wor
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-24 09:18 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-24 10:02 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Run: `signoff run signoff/input_stage.toml`, 2026-12-24 09:18 UTC, verdict PASS.
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 09:18 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 10:02 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
