@@ -14,7 +14,7 @@ HEADER = """* Working point of the channel at tt, 1.2 V, 27 C, code 4
 * Nodes above 0.6 V are given from vdd, so that the start follows the supply.
 """
 # Named nets only: the extraction renames its parasitic pieces on every run
-SKIP = re.compile(r"__|#|\.x\w+\.(dt|\d+)$|\.(xinput_stage|xgain_mirror)\.(n|net)\d+$")
+SKIP = re.compile(r"__|#|\.x\w+\.(dt|\d+)$|\.(xinput_stage|xgain_mirror)\.(n\d+|net\w*)$")
 
 
 def solve(run_folder, work):

@@ -105,7 +105,7 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 
 **The stop itself: a step onto the comparator's switching point.** With ngspice's debug output on (`set ngdebug`), a copy of the channel deck that stopped at ss_cold in a clean-clone CI run (2.045 us, where the comparator releases after start-up) and a copy of the ff_hot_wcs crossing deck (22.069 us) both print 'non-convergence, node vref is nan' before the stop: the solution itself turned NaN. The saved waveform shows why. Up to the switching point the comparator's decision node ramped for about 20 ns at the 5 ns maximum step, because the truncation-error test ignores charges below the charge tolerance (10 fC by default) and the comparator's internal nodes hold only a few fC; the next step jumped onto the point where the hysteresis loop switches, where the linearised circuit is likely close to singular, and its Newton iterates ran away (not traced iterate by iterate). A lone PMOS started from 10 kV in a transient gives the same NaN, and in ngspice's transient loop, as read in its source, a smaller retry starts from the last failed iterate, so the run never recovered; vref is only the first node that the convergence test reads. With a 2 ns maximum step the same ss_cold deck switched in steps of 20 to 30 ps and ran through. A charge tolerance of 1 fC (`chgtol=1e-15`) lets the test see those nodes, so the step shrinks before the switching point: with it and the default truncation tolerance of 7, the ss_cold deck, the four channel crossings that had stopped (ss_hot_hv, ff_cold_lv, ff_hot_wcs, ss_cold_bcs; 0 errors each) and the hysteresis crossing ff_cold_lv (releases 30.6 to 56.9%) all ran through on their own extractions; a tolerance of 0.1 fC with a truncation tolerance of 20 ran the ss_cold deck and the four channel crossings through as well, but took the DAC bench at tt to 342 s. The KLU solver still stopped three of the four channel crossings. The channel, threshold, hysteresis, DAC, retrigger, co-simulation and power benches now run with `chgtol=1e-15` and the default truncation tolerance; at tt, on one extraction, this took the channel bench from 184 to 231 s, the DAC bench from 144 to 243 s, the threshold bench from 66 to 84 s and the hysteresis bench from 236 to 318 s (run-folder copies, eight at once on eight cores). The pulse, step and overload benches keep steps of at most 50 ps to 0.5 ns through the switching and were left as they are. In the clean-clone CI run of the README's results no bench stopped, and the crossing sweep (doc/crossings.md) ran all seven crossings through. The tighter step moved the trim shifts at tt from 0.924 and 0.946 to 0.940 and 0.963 p.e. and the least release share from 29.9 to 29.6%, most likely the time-step error that the looser test had left in those figures (not checked by a run at a still tighter tolerance).
 
-**Loop bench without an operating point on one extraction.** In the clean-clone CI run of 6b8ca90, whose extraction named the parasitic nodes anew, the loop bench's operating point failed at ff_cold in both analyses with the detector attached (the regulation loop's and the baseline cascode's) and at ss_cold in the one with the pad in its place: dynamic and true gmin stepping, source stepping and the transient operating point each failed, the last with 'timestep too small' and NaN at every node. The same bench had solved at all five corners in the two runs before, on other extractions. Where an analysis failed after one that had run, the bench printed that one's figure again: 46.56 deg as the baseline cascode's margin at ff_cold and 58.54 deg as the margin without the detector at ss_cold. Each analysis of the loop bench now starts with no plot (`destroy all`), so a failed one prints nothing (checked at tt: 59.7, 48.0 and 61.6 deg, as before). On copies of the two decks with `set ngdebug`, the very first Newton iterations from the cold start already turn NaN at every node, and the outcome after them changes from deck to deck with no pattern: at code 0 with the detector, ff_cold failed every method, but solved directly once the deck gained nothing more than a 1 TOhm resistor from the detector's anode to ground; at code 4 the detector case at ff_cold solved directly, the pad case only by the transient operating point. An earlier note here that code 6 failed at ss_cold was wrong: that copy had been stopped while its transient operating point was still running. The loop and rin benches now run at code 4 (1 p.e.), where the comparator is idle and off its decision point, and start from nodesets at the channel's working point at tt (`benches/nodeset.spice`, written by `make nodeset`, 101 named nets, with those above 0.6 V given from vdd). The first iterations still turn NaN, and gmin stepping then solves. On copies of the loop deck from both extractions at hand (the 6b8ca90 run and an earlier one), all ten corner runs solved every analysis in 8 to 39 s, against 22 to 45 s where code 0 solved at all, and the margins moved by at most 1.6 deg, most likely because the threshold current lifts the comparator input, by 17 mV at ff_cold (60.10, 48.06 and 61.63 deg at tt against 59.75, 48.00 and 61.59; the regulation loop's margin at ff_hot 55.73 against 57.33 deg, and the one without a detector there 45.55 against 45.29 deg). Where the NaN first arises was not traced.
+**Loop bench without an operating point on one extraction.** In the clean-clone CI run of 6b8ca90, whose extraction named the parasitic nodes anew, the loop bench's operating point failed at ff_cold in both analyses with the detector attached (the regulation loop's and the baseline cascode's) and at ss_cold in the one with the pad in its place: dynamic and true gmin stepping, source stepping and the transient operating point each failed, the last with 'timestep too small' and NaN at every node. The same bench had solved at all five corners in the two runs before, on other extractions. Where an analysis failed after one that had run, the bench printed that one's figure again: 46.56 deg as the baseline cascode's margin at ff_cold and 58.54 deg as the margin without the detector at ss_cold. Each analysis of the loop bench now starts with no plot (`destroy all`), so a failed one prints nothing (checked at tt: 59.7, 48.0 and 61.6 deg, as before). On copies of the two decks with `set ngdebug`, the very first Newton iterations from the cold start already turn NaN at every node, and the outcome after them changes from deck to deck with no pattern: at code 0 with the detector, ff_cold failed every method, but solved directly once the deck gained nothing more than a 1 TOhm resistor from the detector's anode to ground; at code 4 the detector case at ff_cold solved directly, the pad case only by the transient operating point. An earlier note here that code 6 failed at ss_cold was wrong: that copy had been stopped while its transient operating point was still running. The loop and rin benches now run at code 4 (1 p.e.), where the comparator is idle and off its decision point, and start from nodesets at the channel's working point at tt (`benches/nodeset.spice`, written by `make nodeset`, 94 named nets, with those above 0.6 V given from vdd). The first iterations still turn NaN, and gmin stepping then solves. On copies of the loop deck from both extractions at hand (the 6b8ca90 run and an earlier one), all ten corner runs solved every analysis in 10 to 49 s, against 22 to 45 s where code 0 solved at all, and the margins moved by at most 1.6 deg, most likely because the threshold current lifts the comparator input, by 17 mV at ff_cold (60.10, 48.06 and 61.63 deg at tt against 59.75, 48.00 and 61.59; the regulation loop's margin at ff_hot 55.73 against 57.33 deg, and the one without a detector there 45.55 against 45.29 deg). Where the NaN first arises was not traced.
 
 **Whole run over its time aim.** The clean-clone CI run of the README's results took 68 minutes, most of it in the DAC bench's 35 runs, the retrigger bench's five and the threshold bench's 35. A profile of the DAC run at tt (`rusage`) spent 95 of its 171 s factoring the matrix of the extracted front end and 65 s loading it, over 5448 accepted and 1704 rejected time points. The KLU solver (`.option klu`) took the factoring to 19 s and the run to 77 s. Copies of every corner's run folder of the CI run of 6b8ca90, run with KLU six to eight at once on eight cores, took 81 s for the channel bench (227 s on average in that run), 312 to 403 s for the retrigger bench (973 s), 21 to 27 s for the threshold bench (88 s), 120 to 128 s for the hysteresis bench (381 s), 208 s for the step bench (701 s) and 141 s for the co-simulation (357 s). Every printed figure agreed within 0.1%, except the DAC's linearity (DNL 0.0063 against 0.0057 LSB and INL 0.0852 against 0.0853 LSB at tt, INL 0.186 against 0.192 LSB at ss_cold). The transient benches now use KLU. The noise bench keeps the default solver, because ngspice 45 refuses `.noise` with KLU, and so do the short AC and operating-point benches.
 
