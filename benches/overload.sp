@@ -28,11 +28,14 @@ meas tran vin_before avg v(in) from=5n to=19n
 let outside = abs(v(in) - vin_before) gt 0.05
 let settle_ns = (vecmax(outside * time) - 20n) * 1e9
 
-* rising output edges in each test cell's window, where exactly one is right
+* rising output edges of the event itself, up to the first test cell, and
+* in each test cell's window; exactly one is right in every window
 let high = v(out) gt (0.5 * v(vdd))
 let n = length(high)
 let rising = (high[1,n-1] - high[0,n-2]) gt 0
 let t = time[1,n-1]
+let during = (t ge 20n) * (t lt 220n)
+let event_edges = floor(mean(rising * during) * length(rising) + 0.5)
 compose cells values 220n 520n 1020n
 let edges = vector(3) + 0 * n
 let k = 0
@@ -55,6 +58,7 @@ if edges[2] eq 1
 end
 echo "vin_peak_v = $&vin_peak"
 echo "settle_ns = $&settle_ns"
+echo "event_edges = $&event_edges"
 let edges_0u2 = edges[0]
 let edges_0u5 = edges[1]
 let edges_1u0 = edges[2]

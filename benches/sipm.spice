@@ -33,3 +33,13 @@ cgrid cathode anode 'n * cm'
 xcells anode cathode cell sipm_cells nf='nf' n='n'
 iavalanche cathode cell pwl(0 0 't0' 0 't0 + 50p' 'amp * nf * ipeak' 't0 + 250p' 0)
 .ends sipm
+
+* One scintillation event of nf cells at t0: the cells' charge (Cd + Cq) VOV
+* spread with a rise of trise and a decay of tdecay, as from LYSO. The EXP
+* source gives i(t) = I (exp(-t / tdecay) - exp(-t / trise)), whose area
+* I (tdecay - trise) is the charge of nf cells.
+.subckt sipm_scintillation anode cathode nf=1 n=3600 t0=10n trise=0.5n tdecay=40n
+.param qcell='90f * 0.88'
+xcells anode cathode cell sipm_cells nf='nf' n='n'
+iavalanche cathode cell exp(0 'nf * qcell / (tdecay - trise)' 't0' 'trise' 't0' 'tdecay')
+.ends sipm_scintillation
