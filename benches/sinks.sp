@@ -8,11 +8,12 @@ Baseline sink against four input sinks
 .csparam photoelectron = {photoelectron}
 
 vdd vdd 0 {vdd}
-xdut vdd 0 in sense gate drain base iref input_stage
+xdut vdd 0 in sense gate drain base iref vref input_stage
 
 * hold the input at vref, and the common-gate gate near its working voltage,
-* above the trip of the overflow detector
+* above the floor that the replica sets
 vin in 0 {vref}
+vvref vref 0 {vref}
 vgate gate 0 0.65
 
 * hold the drain at the mirror input and the base at the comparator node
@@ -33,7 +34,7 @@ let sink_ua = sink_a * 1e6
 let base_ua = base_a * 1e6
 echo "sink_ua = $&sink_ua"
 echo "base_ua = $&base_ua"
-echo "overflow_v = $&v(xdut.overflow)"
+echo "overflow_v = $&v(xdut.ov_x)"
 echo "offset_pe = $&offset_pe"
 .endc
 .end

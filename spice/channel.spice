@@ -9,7 +9,7 @@
 
 * input regulation loop
 xregulator vdd vss sense vref gate iref_reg regulator
-xinput_stage vdd vss in sense gate drain node iref_in input_stage
+xinput_stage vdd vss in sense gate drain node iref_in vref input_stage
 
 * gain and threshold at the comparator node
 xgain_mirror vdd vss drain node iref_mir gain_mirror
