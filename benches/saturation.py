@@ -55,6 +55,11 @@ RULES = (
     rule("input_stage", "input and baseline sinks", "input_stage", "nmos", "iref", "in sink"),
     rule("input_stage", "common gate", "input_stage", "nmos", "gate", "drain"),
     rule("input_stage", "baseline cascode", "input_stage", "nmos", "cascode"),
+    rule("input_stage", "overflow comparator tail", "input_stage", "pmos", "bias_p", "ov_tail"),
+    rule("input_stage", "overflow comparator pair", "input_stage", "pmos", "in vref", "ov_tail"),
+    rule("input_stage", "floor replica source", "input_stage", "pmos", "rref", "rr"),
+    rule("input_stage", "floor amplifier tail", "input_stage", "nmos", "iref", "ftail"),
+    rule("input_stage", "floor amplifier pair", "input_stage", "nmos", "rr gate", "ftail"),
     rule("gain_mirror", "mirror unit", "gain_mirror", "pmos", "in"),
     rule("gain_mirror", "mirror cascode", "gain_mirror", "pmos", "vcas", "in out"),
     rule("gain_mirror", "cascode-bias replica", "gain_mirror", "pmos", "vcas", "replica"),
@@ -72,7 +77,10 @@ RULES = (
 
 # The hysteresis copies are left out: while the comparator is low they pull
 # their switch node to vss by design, and the hysteresis bench's release
-# rows judge them while they conduct
+# rows judge them while they conduct. So are the overflow comparator's mirror
+# output and series switch and the floor amplifier's load and pull-up: in the
+# idle channel they hold the clamp and the pull-up off, in triode or cut off
+# by design, and the overload and scintillation benches judge them in action
 
 
 @dataclasses.dataclass(frozen=True)

@@ -27,13 +27,13 @@ bout vdd out i={ratio} * 100u + {extra}
 def sinks_stub(input_sink=100e-6, baseline=400e-6):
     """An input stage whose input sink draws from in and drain, and whose baseline draws from base."""
     return f"""
-.subckt input_stage vdd vss in sense gate drain base iref
+.subckt input_stage vdd vss in sense gate drain base iref vref
 iin in vss {input_sink / 2}
 idrain drain vss {input_sink / 2}
 ibase base vss {baseline}
 rsense sense in 80
 riref iref vss 10k
-xoverflow overflow vss resistor_stub
+xclamp ov_x vss resistor_stub
 .ends
 .subckt resistor_stub a b
 r1 a b 1k

@@ -48,7 +48,8 @@ def show_log(values):
 def test_schematic_devices():
     found = names(saturation.classify(SCHEMATIC))
     assert found == {
-        "input_stage": sorted(["xmcg", "xms0", "xms[2]", "xms[1]", "xmc0"]),
+        "input_stage": sorted(["xmcg", "xms0", "xms[2]", "xms[1]", "xmc0", "xms2", "xmot", "xmoa", "xmob", "xmpr",
+                               "xmft", "xmfa", "xmfb"]),
         "gain_mirror": sorted(["xma0", "xma[1]", "xmc0", "xmc[1]", "xmr1", "xmr2"]),
         "regulator": sorted(["xmp0", "xmp1", "xmp2", "xmn1", "xmn2", "xmn3", "xmn4", "xmp3", "xmp4", "xmp5", "xmp6"]),
         "dac": sorted(["xmr[2]", "xmr[1]", "xmu0", "xmu1[1]", "xmu1[0]", "xmn[1]", "xmt4", "xmhp"]),
@@ -71,7 +72,7 @@ def test_schematic_roles_and_paths():
 def test_extracted_devices():
     found = names(saturation.classify(EXTRACTED, DRAWN_RULES, DRAWN))
     assert found == {
-        "input_stage": sorted(["x2", "x4", "x13", "x19", "x24"]),
+        "input_stage": sorted(["x2", "x4", "x13", "x19", "x24", "x30", "x31", "x33", "x34", "x36"]),
         "gain_mirror": sorted(["x3", "x5", "x6", "x7", "x10", "x52", "x68"]),
     }
 

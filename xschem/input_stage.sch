@@ -300,8 +300,8 @@ N 1320 300 1280 300 {}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l113 lab=iref}
 N 1620 300 1580 300 {}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l114 lab=iref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -400 0 1 {name=MFO l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -400 0 0 {name=MFM l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -400 0 1 {name=MFO l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -400 0 0 {name=MFM l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1920 -430 1920 -800 {}
 N 1920 -400 1920 -430 {}
 N 2140 -430 2140 -800 {}
@@ -310,8 +310,8 @@ N 1960 -400 2030 -400 {}
 N 2030 -400 2100 -400 {}
 N 2030 -400 2030 -340 {}
 N 2030 -340 2140 -340 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=MFA l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 1 {name=MFB l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=MFA l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 1 {name=MFB l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1920 -370 1920 -250 {}
 N 1920 -250 1920 70 {}
 N 2140 -370 2140 -340 {}
@@ -351,6 +351,9 @@ rr sits at the gate voltage of about
 T {returns the replica
 current to vss} 1680 330 0 0 0.2 0.2 {}
 T {20 uA tail} 2060 330 0 0 0.2 0.2 {}
+T {wide pair and load in weak
+inversion, so the tail keeps its
+saturation at 1.08 V} 1780 -170 0 0 0.2 0.2 {}
 T {off while the gate
 is above rr} 2180 140 0 0 0.2 0.2 {}
 T {lifts the gate against

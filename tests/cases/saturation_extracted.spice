@@ -1,5 +1,6 @@
 * Saturation bench case, extraction style with split nets
-* Taken: input stage X2 X4 X13 X19 X24, gain mirror X3 X5 X6 X7 X10 X52 X68.
+* Taken: input stage X2 X4 X13 X19 X24 X30 X31 X33 X34 X36, gain mirror X3 X5 X6
+* X7 X10 X52 X68.
 * Drain and source come in either order, and one piece of a net keeps the
 * bare name (replica).
 
@@ -13,6 +14,13 @@ X13 in__label5xt11 iref__label6xt22 vss__label0xt92 vss__label0xt109 sg13_lv_nmo
 X19 drain__label3xt3 gate__label2xt4 in__label5xt13 vss__label0xt144 sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.3u pre_layout=0
 X24 in__label5xt12 gate__label2xt7 drain__label3xt2 vss__label0xt141 sg13_lv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.3u pre_layout=0
 X85 vss__label0xt140 gate__label2xt8 detect__a_n10114_2400t0 vss__label0xt139 sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=1u pre_layout=0
+X30 vdd__label1xt40 bias_p__a_n8034_1820t9 ov_tail__a_n2100_3400t0 vdd__label1xt41 sg13_lv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=1u pre_layout=0
+X31 ov_tail__a_n2100_3400t3 in__label5xt30 ov_a__a_n2400_1200t0 ov_tail__a_n2100_3400t4 sg13_lv_pmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.2u pre_layout=0
+X32 ov_y__a_n1900_1200t1 ov_a__a_n2400_1200t2 vss__label0xt170 vss__label0xt171 sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=8u l=1u pre_layout=0
+X33 fo__a_4100_2200t0 rr__a_3800_1000t1 ftail__a_4000_900t0 vss__label0xt172 sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.5u pre_layout=0
+X34 vss__label0xt173 iref__label6xt60 ftail__a_4000_900t2 vss__label0xt174 sg13_lv_nmos ad=1.292p pd=7.18u as=1.292p ps=7.18u w=6.8u l=1.4u pre_layout=0
+X36 rr__a_3800_1000t4 rref__a_3500_3300t1 vdd__label1xt42 vdd__label1xt43 sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=4u pre_layout=0
+X35 in__label5xt31 ov_x__a_n1500_n900t0 vss__label0xt175 vss__label0xt176 sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=8u l=0.13u pre_layout=0
 X122 vss__label0xt68 iref__label6xt0 iref__label6xt1 vss__label0xt67 sg13_lv_nmos ad=2.312p pd=14.28u as=2.312p ps=14.28u w=6.8u l=1.4u pre_layout=0
 Rw0 drain drain__label3xn0 10.7559
 Rw1 drain drain__label3xt3 2792.56

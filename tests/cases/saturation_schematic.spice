@@ -1,5 +1,6 @@
 * Saturation bench case, schematic style
-* Taken: input stage XMCG XMS0 XMS[2] XMS[1] XMC0, gain mirror XMA0 XMA[1]
+* Taken: input stage XMCG XMS0 XMS[2] XMS[1] XMC0 XMS2 XMOT XMOA XMOB XMPR XMFT
+* XMFA XMFB, gain mirror XMA0 XMA[1]
 * XMC0 XMC[1] XMR1 XMR2, regulator XMP0..XMP6 XMN1..XMN4, DAC XMR[2] XMR[1]
 * XMU0 XMU1[1] XMU1[0] XMN[1] XMP[1]. The others share a gate net or a
 * polarity with a taken device but are not taken.
@@ -18,6 +19,21 @@ XMD1 detect gate vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 XMA5 cascode stage vss vss sg13_lv_nmos w=8u l=4u ng=4 m=1
 XMA6 cascode bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
 XMO2 vss in overflow overflow sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+XMOT ov_tail bias_p vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
+XMOA ov_a in ov_tail ov_tail sg13_lv_pmos w=16u l=0.2u ng=4 m=1
+XMOB ov_y vref ov_tail ov_tail sg13_lv_pmos w=16u l=0.2u ng=4 m=1
+XMOF ov_y ov_a vss vss sg13_lv_nmos w=48u l=1u ng=6 m=1
+XMOX ov_x vss ov_y ov_y sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMO3 in ov_x vss vss sg13_lv_nmos w=48u l=0.13u ng=6 m=1
+XMPD rref rref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+XMPR rr rref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+XMS1 rref iref vss vss sg13_lv_nmos w=1.7u l=14u ng=1 m=1
+XMS2 in iref vss vss sg13_lv_nmos w=1.7u l=14u ng=1 m=1
+XMFT ftail iref vss vss sg13_lv_nmos w=13.6u l=1.4u ng=2 m=1
+XMFA fo rr ftail vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMFB fm gate ftail vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMFO fo fm vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XMPU gate fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XRS sink sink_sense vss rppd w=1e-6 l=4e-6 m=1 b=0
 .ends
 
