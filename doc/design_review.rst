@@ -191,8 +191,8 @@ The built specification was reviewed by a whole CI run on a clean clone,
 by reading every netlist, bench and layout script, and by single-corner
 runs of copies of the benches. The plan for the threshold edge was then
 read against the landed netlists and the last run's figures. The entries
-below are those that the threshold code, the trim, the hysteresis and the
-saturation of the front end answer; the others wait for the power-down,
+below are those that the threshold code, the trim, the hysteresis, the
+saturation of the front end and the overflow path answer; the others wait for the power-down,
 controller and noise work, and the figures of the status column come from
 the whole run named in the README.
 
@@ -225,6 +225,11 @@ the whole run named in the README.
      - serious
      - The bench runs at code 2 (0.5 p.e.) and takes recovery from exactly one output edge in each test cell's window.
      - Row overload_recovery at every corner (worst 0.5 us).
+   * - O1
+     - One large event gave 3 to 9 output edges, as a switched overflow clamp and the regulator took turns.
+     - serious
+     - Clamp referenced 15 mV above vref; replica floor on the common gate.
+     - Rows overload_event_edges and scintillation_edges (one edge, every corner).
    * - P1
      - A hysteresis copied from the code current follows the code, not the threshold, while the 8-LSB pedestal stands.
      - serious

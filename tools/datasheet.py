@@ -465,7 +465,10 @@ def document(runs, configs, model, out, command, folder):
              "Do not edit it by hand.", "",
              "gon_sipm_readout is one channel of silicon-photomultiplier timing readout on IHP SG13G2. You connect "
              "the SiPM anode to `in`, where a regulated common-gate current input holds the voltage at 0.3 V "
-             "(vref) with a low input resistance, so that the SiPM recovers quickly from each cell. A PMOS gain mirror amplifies the input current four "
+             "(vref) with a low input resistance, so that the SiPM recovers quickly from each cell. The current of an event "
+             "beyond the input stage's 100 uA sink goes to an overflow clamp that conducts only above vref, while the "
+             "common gate is held just on, so that a large event gives one output edge and the input returns to "
+             "vref without undershoot. A PMOS gain mirror amplifies the input current four "
              "times into the comparator node, where a 6-bit threshold DAC sets the threshold in quarter "
              "photoelectrons. A current comparator with hysteresis drives `out` high while the signal exceeds the "
              "threshold. A beta-multiplier bias cell with its own start-up feeds the reference current of every "

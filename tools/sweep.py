@@ -11,7 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CROSSING_BENCHES = ["startup", "loop", "rin", "pulse", "threshold", "dac_loop", "dac", "channel", "hysteresis",
-                    "saturation"]
+                    "saturation", "overload", "scintillation"]
 DEVICE = re.compile(r"^(X\S+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b")
 
 # Devices that keep their mismatch in each split, by cell and instance name

@@ -137,12 +137,12 @@ Write the datasheet from the last whole sign-off run:
 |---|---|---|
 | bias | beta multiplier with an rppd resistor and a self-disabling start-up, 10 uA to each block | vdd vss iref_reg iref_in iref_mir iref_dac |
 | regulator | folded-cascode OTA with a PMOS input pair and an Rz-Cc lead network, drives the common-gate gate | vdd vss sense vref gate iref |
-| input_stage | common-gate NMOS, 100 uA input sink, 400 uA baseline sink with a regulated cascode, overflow path, Kelvin sense line from the pad | vdd vss in sense gate drain base iref |
+| input_stage | common-gate NMOS, 100 uA input sink, 400 uA baseline sink with a regulated cascode, overflow clamp referenced to vref, floor under the common-gate gate, Kelvin sense line from the pad | vdd vss in sense gate drain base iref vref |
 | gain_mirror | low-voltage cascode PMOS mirror 1:4 from five equal units | vdd vss in out iref |
 | threshold_dac | vref across rppd as the reference, six binary-weighted PMOS sources steered by their own inverters, a two's complement trim of quarter-LSB sources and a 4-LSB sink, and NMOS copies of half the threshold bits steered into hyst while hold is high | vdd vss vref thr0 .. thr5 trim0 .. trim4 hold out hyst iref |
 | comparator | Traff current comparator with a shunt resistor for a defined input resistance, output buffer, and a separate buffer that gives its decision to the DAC as hold | vdd vss in out hold |
 
-The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
+The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside its device. `spice/channel.spice` joins them into the channel (the front end up to the comparator node, then the comparator) and `spice/readout.spice` adds the bias. The regulator senses the input on the input stage's own sense line, which is tapped at the pad where the SiPM lands, so the wiring from the pad to the common-gate source lies inside the loop. An event whose current exceeds the input sink cuts the common gate off. Its excess is then taken by an overflow clamp, which a current comparison of in against vref turns on only once the input is above vref, so it never pulls the input below vref. A replica of one common-gate finger sets a floor under the gate, so the common gate keeps a few microamperes through the event and the regulator does not wind the gate down. When the event ends, the loop takes the input back from the clamp without undershoot, and every event gives one output edge. The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. `benches/sipm.spice` is the bench model of the SiPM, with a fired and a quiet branch and the specification's cell values.
 
 The threshold is set by the code on thr[5:0] in steps of 0.25 photoelectron from zero (one LSB, 2.589 uA at the comparator at tt, a quarter of the measured single-cell peak of 10.36 uA, both from the dac bench in the channel's run of the results table), so the threshold in photoelectrons is code / 4. The comparator output goes high while four times the input signal exceeds the threshold current. The offset trim on trim[4:0] is a two's complement number from -16 to 15 in quarter LSB, which the DAC adds to the threshold with quarter- and half-LSB sources, one and two DAC units and a 4-LSB sink for the sign bit. Trim 0 is the untrimmed channel, and the benches drive it there. While the comparator's output is high, the comparator asserts hold, and the DAC sinks a copy of half the code's threshold current from the comparator input through hyst, so the output is released near half the threshold at every code and there is no hysteresis at code 0. The benches join hyst on the comparator's side of their ammeter, so the dac bench measures the rising threshold alone.
 
