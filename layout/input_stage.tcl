@@ -15,14 +15,26 @@ set size(MA4)    {4 4 1}
 set size(MA5)    {16 4 4}       ;# four MA3 units, so the first stage balances
 set size(MA6)    {8 1 4}        ;# 20 uA load
 set size(MR4)    {4 1 2}        ;# 5 uA per finger
-set size(MD0)    {2 1 1}        ;# 5 uA detector load
-set size(MD1)    {1 1 1}        ;# trips near Vth, below the normal gate voltage
-set size(MD2)    {0.5 0.13 1}
-set size(MD3)    {1 0.13 1}
-set size(MO0)    {4 0.13 1}     ;# follower current in overload
-set size(MO1)    {2 0.13 1}     ;# holds the overflow gate at vss
-set size(MO2)    {20 0.13 4}    ;# gate follows in plus Vsg
-set size(MO3)    {32 0.13 10}   ;# 10 mA in overload, short L for low leakage
+set size(MO3)    {48 0.13 6}    ;# several mA in overload, short L for low leakage
+set size(MOT)    {8 1 4}        ;# comparator tail
+set size(MOA)    {16 0.2 4}     ;# senses in
+set size(MOB)    {16 0.2 4}     ;# senses vref
+set size(MOEF)   {80 1 10}      ;# MOE and MOF interleaved in 8u/1u fingers
+set size(MOED)   {8 1 1}        ;# one dummy finger at each end of the mirror
+set size(MOX)    {2 0.13 1}
+set size(MOZ)    {0.3 10 1}     ;# holds ov_x low from iref
+set size(MOD)    {0.3 0.13 1}
+set size(MRR)    {10 0.3 1}     ;# one finger of MCG
+set size(MS1_floor) {1.7 14 1}  ;# MS1 and MS2 of the floor, apart from the sink units
+set size(MS2_floor) {1.7 14 1}
+set size(MPD)    {2 4 1}
+set size(MPR)    {2 4 1}
+set size(MFT)    {13.6 1.4 2}
+set size(MFA)    {8 0.5 2}     ;# weak inversion, so the floor tail keeps its headroom
+set size(MFB)    {8 0.5 2}
+set size(MFM)    {8 0.5 2}
+set size(MFO)    {8 0.5 2}
+set size(MPU)    {4 0.13 1}
 set size(RS)     {1 4}          ;# sense line of the cascode loop
 set size(RZ)     {1 11}         ;# 3 kOhm Miller zero
 set size(RSENSE) {4 1}          ;# Kelvin line to the regulator, 80 Ohm
@@ -39,19 +51,27 @@ set star_span {6.0 13.75}
 set star_level {MS2 7.5 MS3 7.5 MS1 11.5 MS4 11.5}
 set outer_strap 4.5        ;# widest strap; it sets the squares of every strap
 set nmos_y 12.5
-set pmos_y 34.6
+set pmos_y 31.4
+set pmos_x -30.68          ;# left ring of MA6
 set gate_y -13.9           ;# common-gate device under the input sink
-set overflow_x -10.0        ;# overflow sink beside the common-gate device
-set overflow_y -11.0
+set clamp_y -13.0          ;# clamp beside it, drain level with the common-gate source
+set floor_sink_y -11.3     ;# floor sinks, drain level with the replica's in strap
+set cg_gap 1.0             ;# ring to ring beside the common-gate device, which has no risers there
+set replica_gap 1.4        ;# replica to floor sink, room for the replica's rr riser
 set sense_x 6.3            ;# sense resistor in the gap under the input sink
 set sense_y -6.14
 set in_y -5.5              ;# input strap to the left riser
 set channel_y 19.2         ;# lowest track of the main channel
 set track_pitch 0.8
-set tracks {base iref gate cascode vss stage amp_mirror sink_sense bias_p detect enable_n overflow in amp_tail vdd}
+set tracks {base iref cascode vss stage amp_mirror sink_sense bias_p in amp_tail vdd}
+set low_tracks {{gate ov_x} vss iref vdd {rref bias_p} {rr vref} {ftail ov_tail} {fm ov_a} {fo ov_y}}
 set cap_x 33.0
 set rz_x 7.5
-set left_riser {in -54.0 overflow -55.0 gate -56.0}
+set in_riser -54.0
+set trunk {vdd -55.4 iref -56.4 bias_p -57.4}
+set vref_x -52.0
+set low_left -4.0          ;# inner ring edges of the lower row, where its risers
+set low_right 3.7          ;# miss those that come down from the row above
 
 # Snap to the 5 nm grid
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -72,8 +92,9 @@ proc fill {layers x1 y1 x2 y2} {
     foreach layer $layers { paint $layer }
 }
 
-# Stack a via of the given size centred on a point
+# Stack a via of the given size centred on a point, snapped first so that a minimum cut keeps its size
 proc via {layers x y {wx 0.2} {wy 0.2}} {
+    set x [grid $x]; set y [grid $y]
     fill $layers [expr {$x - $wx / 2}] [expr {$y - $wy / 2}] [expr {$x + $wx / 2}] [expr {$y + $wy / 2}]
 }
 
@@ -117,7 +138,7 @@ proc mos {name type x y {base ""}} {
     set p [expr {$l + 0.38}]
     set ::dev($name) [dict create type $type x $x y $y l $l nf $nf fw $fw p $p \
         rx [expr {$nf * $p / 2 + 0.51}] ry [expr {$fw / 2 + 0.59}] ring [expr {$fw >= 0.8}] \
-        sh [expr {max($column, 0.19) / 2 + 0.045}] gy [expr {$fw / 2 + 0.22}]]
+        sh [expr {max($column, 0.32) / 2 + 0.045}] gy [expr {$fw / 2 + 0.22}]]
 }
 
 proc geo {name key} { return [dict get $::dev($name) $key] }
@@ -142,23 +163,35 @@ proc gates {name} {
     return $list
 }
 
-# Join the strips of one terminal with a Metal3 bar; y1 y2 bound its Via2 columns
+# Join the given strips with a Metal3 bar from x1 to x2; y1 y2 bound its Via2 columns
+proc bus {name xs net y1 y2 x1 x2} {
+    set y [geo $name y]
+    rect metal3 $net $x1 [expr {$y + $y1 - 0.1}] $x2 [expr {$y + $y2 + 0.1}]
+    foreach x $xs {
+        fill via2 [expr {$x - 0.1}] [expr {$y + $y1}] [expr {$x + 0.1}] [expr {$y + $y2}]
+    }
+}
+
+# Join the strips of one terminal with a Metal3 bar
 proc bar {name term net y1 y2 {x1 ""} {x2 ""}} {
     set xs [strips $name $term]
     set y [geo $name y]
     if {$x1 eq ""} { set x1 [expr {[lindex $xs 0] - 0.1}] }
     if {$x2 eq ""} { set x2 [expr {[lindex $xs end] + 0.1}] }
-    rect metal3 $net $x1 [expr {$y + $y1 - 0.1}] $x2 [expr {$y + $y2 + 0.1}]
-    foreach x $xs {
-        fill via2 [expr {$x - 0.1}] [expr {$y + $y1}] [expr {$x + 0.1}] [expr {$y + $y2}]
-    }
+    bus $name $xs $net $y1 $y2 $x1 $x2
 
-    # Narrow single fingers get Metal2 pads for the minimum area
+    # Narrow single fingers get Metal2 pads for the minimum area, and the narrowest Metal1 pads
+    # as well, kept as low as the strip so that they clear the gate contacts
     if {[geo $name nf] == 1 && [geo $name fw] < 1.5} {
         set x [lindex $xs 0]
         set out [expr {$term eq "D" ? -0.6 : 0.6}]
-        rect metal2 "" [expr {$x - 0.1 * ($out > 0 ? 1 : -1)}] [expr {$y - [geo $name sh]}] \
+        set side [expr {$out > 0 ? 1 : -1}]
+        rect metal2 "" [expr {$x - 0.1 * $side}] [expr {$y - [geo $name sh]}] \
             [expr {$x + $out}] [expr {$y + [geo $name sh]}]
+        if {[geo $name fw] < 0.4} {
+            set half [expr {[geo $name fw] / 2 - 0.045}]
+            rect metal1 "" [expr {$x - 0.15 * $side}] [expr {$y - $half}] [expr {$x + $out}] [expr {$y + $half}]
+        }
     }
 }
 
@@ -180,13 +213,24 @@ proc gate_stack {name x dir} {
     return $ys
 }
 
-# Run a Metal4 riser from a point up or down to the track of its net
+# Run a Metal4 riser from a point up or down to the track of its net in the present channel
 proc riser {net x y {width 0.3}} {
-    set ty $::track($net)
+    set ty $::track($::lane,$net)
     set end [expr {$ty > $y ? 0.15 : -0.15}]
     rect metal4 $net [expr {$x - $width / 2}] [expr {$y - $end}] [expr {$x + $width / 2}] [expr {$ty + $end}]
     via via3 $x $ty [expr {$width - 0.1}] 0.2
-    lappend ::span($net) $x
+    lappend ::span($::lane,$net) $x
+}
+
+# Carry a net from its track in the main channel down to its track in the lower channel
+proc trunk {net x} {
+    set top $::track(main,$net)
+    set bottom $::track(low,$net)
+    rect metal4 $net [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    via via3 $x $top
+    via via3 $x $bottom
+    lappend ::span(main,$net) $x
+    lappend ::span(low,$net) $x
 }
 
 # Tie a guard ring to the bar that crosses it
@@ -196,8 +240,24 @@ proc ring_tap {x y1 y2} {
     fill {via1 via2} [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# Wire an ordinary device: drain out to the left, source and guard ring out to the right
-proc hook {name drain gate source dir} {
+# Tie an NMOS guard ring to a net other than its source, through the ring's right side
+# beyond the source bar, and run it to the track
+proc ring_tie {name net dir} {
+    set x [expr {[geo $name x] + [geo $name rx]}]
+    set y [expr {[geo $name y] + $dir * ([geo $name sh] + 0.5)}]
+    rect metal1 "" [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect metal2 "" [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect metal3 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via {via1 via2} $x $y 0.2 0.2
+    via via3 $x $y
+    riser $net $x $y
+}
+
+# Wire an ordinary device: drain out to the left, source and guard ring out to the right.
+# Options: ring NET ties the guard ring to NET instead of the source; join X runs the drain
+# bar left to X instead of a riser. An empty gate net leaves the gate stack unrouted.
+proc hook {name drain gate source dir args} {
+    set options [dict merge {ring "" join ""} $args]
     set x [geo $name x]; set y [geo $name y]
     set rx [geo $name rx]; set sh [geo $name sh]
     set left [expr {$x - $rx - 0.8}]; set right [expr {$x + $rx + 0.8}]
@@ -208,17 +268,28 @@ proc hook {name drain gate source dir} {
         set dy [list 0.25 [expr {$sh - 0.1}]]
         set sy [list [expr {-$sh + 0.1}] -0.25]
     }
-    bar $name D $drain {*}$dy $left ""
+    set join [dict get $options join]
+    bar $name D $drain {*}$dy [expr {$join eq "" ? $left : $join}] ""
     bar $name S $source {*}$sy "" $right
     set dyc [expr {$y + ([lindex $dy 0] + [lindex $dy 1]) / 2}]
     set syc [expr {$y + ([lindex $sy 0] + [lindex $sy 1]) / 2}]
-    via via3 [expr {$left + 0.2}] $dyc
+    if {$join eq ""} {
+        via via3 [expr {$left + 0.2}] $dyc
+        riser $drain [expr {$left + 0.2}] $dyc
+    }
     via via3 [expr {$right - 0.2}] $syc
-    riser $drain [expr {$left + 0.2}] $dyc
     riser $source [expr {$right - 0.2}] $syc
-    if {[geo $name ring]} { ring_tap [expr {$x + $rx}] [expr {$y + [lindex $sy 0]}] [expr {$y + [lindex $sy 1]}] }
+    set ring [dict get $options ring]
+    if {[geo $name ring]} {
+        if {$ring eq "" || $ring eq $source} {
+            ring_tap [expr {$x + $rx}] [expr {$y + [lindex $sy 0]}] [expr {$y + [lindex $sy 1]}]
+        } else {
+            ring_tie $name $ring $dir
+        }
+    }
     set xg [lindex [gates $name] [expr {[geo $name nf] / 2}]]
-    riser $gate $xg [gate_stack $name $xg $dir]
+    set ys [gate_stack $name $xg $dir]
+    if {$gate ne ""} { riser $gate $xg $ys }
 
     # Give the unused gate contact of a single finger its minimum metal area
     if {[geo $name nf] == 1} {
@@ -226,6 +297,7 @@ proc hook {name drain gate source dir} {
         set layer [expr {[geo $name ring] ? "metal2" : "metal1"}]
         rect $layer "" [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$yg - $dir * 0.6}]
     }
+    return [list $xg $ys]
 }
 
 # Place devices left to right from x0 on one row, ring to ring gap apart
@@ -272,6 +344,7 @@ proc port_label {name index layer x y} {
 
 # Check that no two nets drawn here come closer than 0.21 um on one layer
 proc check_shapes {} {
+    set faults 0
     set count [llength $::shapes]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $::shapes $i] layer net ax1 ay1 ax2 ay2
@@ -279,25 +352,28 @@ proc check_shapes {} {
             lassign [lindex $::shapes $j] other net2 bx1 by1 bx2 by2
             if {$layer ne $other || $net eq $net2} continue
             if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
-                error "$layer of $net and $net2 too close near $ax1 $ay1"
+                puts "$layer of $net and $net2 too close near $ax1 $ay1"
+                incr faults
             }
         }
     }
+    if {$faults > 0} { error "$faults spacing faults" }
 }
 
 proc draw {} {
-    global size sink_pitch row_gap pmos_gap sink_track nmos_y pmos_y gate_y
-    global overflow_x overflow_y sense_x sense_y in_y
+    global size sink_pitch row_gap pmos_gap sink_track nmos_y pmos_y pmos_x gate_y
+    global clamp_y floor_sink_y cg_gap replica_gap sense_x sense_y in_y
     global star_width star_span star_level outer_strap
-    global channel_y track_pitch tracks cap_x rz_x left_riser out
+    global channel_y track_pitch tracks low_tracks cap_x rz_x in_riser trunk vref_x low_left low_right out
     set ::shapes {}
-    foreach net $tracks { set ::span($net) {} }
+    set ::lane main
     set i 0
     foreach net $tracks {
-        set ::track($net) [expr {$channel_y + $i * $track_pitch}]
+        set ::track(main,$net) [expr {$channel_y + $i * $track_pitch}]
+        set ::span(main,$net) {}
         incr i
     }
-    set ::track(sink) $sink_track
+    set ::track(main,sink) $sink_track
 
     load input_stage
     puts "drawing input_stage"
@@ -419,18 +495,15 @@ proc draw {} {
     # Place the rest of the NMOS row on both sides of the cascode
     set mc0_edge [expr {[geo MC0 rx] + $row_gap}]
     pack {MA3} nmos [expr {-$mc0_edge}] $nmos_y $row_gap -1
-    pack {MA4 MR3 MR0 MD1} nmos [expr {$iref_x - 1.5}] $nmos_y $row_gap -1
+    pack {MA4 MR3 MR0} nmos [expr {$iref_x - 1.5}] $nmos_y $row_gap -1
     resistor RS [expr {$mc0_edge + 1.1}] $nmos_y
-    pack {MA5 MD2 MO1} nmos [expr {$mc0_edge + 2.2 + $row_gap}] $nmos_y $row_gap
+    pack {MA5} nmos [expr {$mc0_edge + 2.2 + $row_gap}] $nmos_y $row_gap
 
     hook MA3 amp_mirror amp_mirror vss 1
     hook MA4 stage amp_mirror vss 1
     hook MR3 bias_p iref vss 1
     hook MR0 iref iref vss 1
-    hook MD1 detect gate vss 1
     hook MA5 cascode stage vss 1
-    hook MD2 enable_n detect vss 1
-    hook MO1 overflow enable_n vss 1
 
     # Connect the loop sense resistor: sink below, sink_sense above
     set y [pad_stack RS -1]
@@ -439,11 +512,7 @@ proc draw {} {
     riser sink_sense [geo RS x] [pad_stack RS 1]
 
     # Place the PMOS row, wired down into the channel
-    pack {MO2 MO0 MD3 MD0 MA6 MR4 MA0 MA1 MA2} pmos -52.0 $pmos_y $pmos_gap
-    hook MO2 vss in overflow -1
-    hook MO0 overflow enable_n vdd -1
-    hook MD3 enable_n detect vdd -1
-    hook MD0 detect bias_p vdd -1
+    pack {MA6 MR4 MA0 MA1 MA2} pmos $pmos_x $pmos_y $pmos_gap
     hook MA6 cascode bias_p vdd -1
     hook MR4 bias_p bias_p vdd -1
     hook MA0 amp_tail bias_p vdd -1
@@ -452,7 +521,7 @@ proc draw {} {
 
     # Place the Miller capacitor and its zero resistor
     lassign $size(CC) w l
-    set cap_y [expr {$::track([lindex $tracks end]) + 1.9 + $l / 2}]
+    set cap_y [expr {$::track(main,[lindex $tracks end]) + 1.9 + $l / 2}]
     place CC cap_cmim [list w $w l $l] $cap_x $cap_y
     set rz_y [expr {$pmos_y + 3.0}]
     resistor RZ $rz_x $rz_y
@@ -472,16 +541,18 @@ proc draw {} {
     rect metal4 "" [expr {$tab_x - 0.6}] [expr {$cap_bottom - 2.9}] [expr {$tab_x + 0.6}] [expr {$cap_bottom - 1.8}]
     riser cascode $tab_x [expr {$cap_bottom - 2.35}]
 
-    # Place the common-gate device under the input sink, the overflow sink beside it
+    # Place the common-gate device under the input sink, the clamp beside it
     mos MCG nmos 0 $gate_y
     set sh [geo MCG sh]
     bar MCG S in 0.25 [expr {$sh - 0.1}]
     bar MCG D drain [expr {-$sh + 0.1}] -0.25
-    mos MO3 nmos $overflow_x $overflow_y
+    # Leave a well gap left of the clamp for the comparator pair
+    set next_left [pack {MO3} nmos [expr {-[geo MCG rx] - $cg_gap}] $clamp_y $pmos_gap -1]
+    set clamp_x [geo MO3 x]
     set sh3 [geo MO3 sh]
     bar MO3 D in 0.25 [expr {$sh3 - 0.1}] "" -2.0
-    bar MO3 S vss [expr {-$sh3 + 0.1}] -0.25 [expr {$overflow_x - [geo MO3 rx] - 0.9}] ""
-    ring_tap [expr {$overflow_x - [geo MO3 rx]}] [expr {$overflow_y - $sh3 + 0.1}] [expr {$overflow_y - 0.25}]
+    bar MO3 S vss [expr {-$sh3 + 0.1}] -0.25 [expr {$clamp_x - [geo MO3 rx] - 1.3}] ""
+    ring_tap [expr {$clamp_x - [geo MO3 rx]}] [expr {$clamp_y - $sh3 + 0.1}] [expr {$clamp_y - 0.25}]
 
     # Join the input sink drain and the common-gate source with one wide Metal4 column
     lassign $lower y1 y2
@@ -502,20 +573,27 @@ proc draw {} {
     rect metal2 "" $sense_x [expr {$sense_end - 0.14}] [expr {$sense_x + 4.5}] [expr {$sense_end + 0.14}]
     port_label sense 4 metal2 [expr {$sense_x + 4.3}] $sense_end
 
-    # Carry in, overflow and gate up the left side to the channel
-    rect metal3 in [expr {[dict get $left_riser in] - 0.3}] [expr {$in_y - 0.3}] -2.6 [expr {$in_y + 0.3}]
+    # Carry in up the left side to the channel
+    rect metal3 in [expr {$in_riser - 0.3}] [expr {$in_y - 0.3}] -2.6 [expr {$in_y + 0.3}]
     via via3 -2.9 $in_y
-    via via3 [dict get $left_riser in] $in_y
-    riser in [dict get $left_riser in] $in_y
-    set xg [lindex [gates MO3] 5]
-    set yo [gate_stack MO3 $xg 1]
-    rect metal3 overflow [expr {[dict get $left_riser overflow] - 0.3}] [expr {$yo - 0.2}] [expr {$xg + 0.2}] [expr {$yo + 0.2}]
-    via via3 [dict get $left_riser overflow] $yo
-    riser overflow [dict get $left_riser overflow] $yo
+    via via3 $in_riser $in_y
+    riser in $in_riser $in_y
 
-    # Strap the common-gate drain and gate at the bottom edge
+    # Lay the lower channel out from the old gate strap down, the lower row under it
     set drain_y [expr {$gate_y - [geo MCG ry] - 1.6}]
     set gate_strap_y [expr {$drain_y - 1.2}]
+    set i 0
+    foreach row $low_tracks {
+        foreach net $row {
+            set ::track(low,$net) [expr {$gate_strap_y - $i * $track_pitch}]
+            set ::span(low,$net) {}
+        }
+        incr i
+    }
+    set low_y [expr {$gate_strap_y - ($i - 1) * $track_pitch - 3.7}]
+    set ::lane low
+
+    # Strap the common-gate drain at the bottom edge, and run its gate down to the gate track
     foreach x {-2.0 1.36} {
         rect metal4 drain [expr {$x - 0.3}] [expr {$drain_y - 0.3}] [expr {$x + 0.3}] [expr {$gate_y - 0.25}]
         fill via3 [expr {$x - 0.2}] [expr {$gate_y - $sh + 0.2}] [expr {$x + 0.2}] [expr {$gate_y - 0.25}]
@@ -523,48 +601,160 @@ proc draw {} {
     }
     rect metal3 drain -2.5 [expr {$drain_y - 0.3}] 1.86 [expr {$drain_y + 0.3}]
     port_label drain 6 metal3 -0.3 $drain_y
-    set xg [lindex [gates MCG] 3]
-    set yg [gate_stack MCG $xg -1]
-    rect metal4 gate [expr {$xg - 0.15}] [expr {$gate_strap_y - 0.15}] [expr {$xg + 0.15}] $yg
-    via via3 $xg $gate_strap_y
-    set gx [dict get $left_riser gate]
-    rect metal3 gate [expr {$gx - 0.3}] [expr {$gate_strap_y - 0.2}] [expr {$xg + 0.2}] [expr {$gate_strap_y + 0.2}]
-    via via3 $gx $gate_strap_y
-    riser gate $gx $gate_strap_y
-    port_label gate 5 metal3 [expr {$xg - 1.0}] $gate_strap_y
+    set cg_gate_x [lindex [gates MCG] 3]
+    riser gate $cg_gate_x [gate_stack MCG $cg_gate_x -1]
 
-    # Return the overflow sink to the star pad on TopMetal1, clear of the sink straps
-    set xs [expr {$overflow_x - [geo MO3 rx] - 0.6}]
-    set ys [expr {$overflow_y - $sh3 / 2}]
-    via {via3 via4} $xs $ys 0.4 0.6
-    rect metal4 "" [expr {$xs - 0.3}] [expr {$ys - 0.4}] [expr {$xs + 0.3}] [expr {$ys + 0.4}]
-    rect metal5 vss [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]
-    via via5 $xs $ys 1.2 1.2
-    rect metal6 vss [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] $pad_y2
+    # Return the clamp source to the star pad on TopMetal1, clear of the sink straps,
+    # and feed the lower channel's ground from it
+    set xs [expr {$clamp_x - [geo MO3 rx] - 0.6}]
+    set ys [expr {$clamp_y - $sh3 / 2}]
+    fill {via3 via4} [expr {$xs - 0.5}] [expr {$ys - 1.3}] [expr {$xs + 0.5}] [expr {$ys + 1.3}]
+    rect metal4 vss [expr {$xs - 0.6}] [expr {$ys - 1.45}] [expr {$xs + 0.6}] [expr {$ys + 1.45}]
+    rect metal5 vss [expr {$xs - 1.0}] [expr {$ys - 1.6}] [expr {$xs + 1.0}] [expr {$ys + 1.6}]
+    via via5 $xs $ys 1.2 2.4
+    rect metal6 vss [expr {$xs - 1.0}] [expr {$ys - 1.6}] [expr {$xs + 1.0}] $pad_y2
     rect metal6 vss [expr {$xs - 1.0}] [expr {$pad_y2 - 2.0}] $pad_half $pad_y2
+    riser vss $xs $ys
+
+    # Place the comparator pair beside the clamp, high enough that MOA's gate stack lands on the in strap
+    lassign $size(MOA) w l nf
+    set pair_y [expr {$in_y - $w / $nf / 2 - 0.77}]
+    set next_left [pack {MOA} pmos $next_left $pair_y $row_gap -1]
+    set next_left [pack {MOB} pmos $next_left $pair_y $pmos_gap -1]
+
+    # Place the comparator mirror with a dummy on each end on shared rings
+    lassign $size(MOEF) w l nf
+    set mirror_rx [expr {$nf * ($l + 0.38) / 2 + 0.51}]
+    lassign $size(MOED) w l nf
+    set dummy_rx [expr {$nf * ($l + 0.38) / 2 + 0.51}]
+    set mirror_x [expr {$next_left - $mirror_rx - 2 * $dummy_rx}]
+    mos MOEF nmos $mirror_x $gate_y
+    mos MOEDL nmos [expr {$mirror_x - $mirror_rx - $dummy_rx}] $gate_y MOED
+    mos MOEDR nmos [expr {$mirror_x + $mirror_rx + $dummy_rx}] $gate_y MOED
+
+    # Place the ov_x pull-downs, MOX and the tail in the lower row
+    set next_left [pack {MOD MOZ} nmos $low_left $low_y $row_gap -1]
+    pack {MOX MOT} pmos [expr {$next_left + $row_gap - $pmos_gap}] $low_y $pmos_gap -1
+
+    # Place the replica beside the common-gate device, then the floor sinks and tail
+    set next_right [pack {MRR} nmos [expr {[geo MCG rx] + $cg_gap}] $gate_y $replica_gap]
+    set next_right [pack {MS2_floor MS1_floor} nmos $next_right $floor_sink_y $row_gap]
+    pack {MFT} nmos $next_right $gate_y $row_gap
+
+    # Place the floor amplifier under them
+    set next_right [pack {MPU} pmos $low_right $low_y $pmos_gap]
+    set next_right [pack {MFB MFA} nmos $next_right $low_y $row_gap]
+    pack {MFO MFM MPD MPR} pmos [expr {$next_right + $pmos_gap - $row_gap}] $low_y $row_gap
+
+    # Wire the clamp gate
+    set xg [lindex [gates MO3] 1]
+    riser ov_x $xg [gate_stack MO3 $xg -1]
+
+    # Wire the mirror in the order F E E F F F F E E F: sources and the dummies above, ov_y in the
+    # middle, ov_a and the gate below
+    set x [geo MOEF x]
+    set y [geo MOEF y]
+    set mirror_sh [geo MOEF sh]
+    set drains [strips MOEF D]
+    set ov_a_strips [list [lindex $drains 1] [lindex $drains 4]]
+    set ov_y_strips [list [lindex $drains 0] [lindex $drains 2] [lindex $drains 3] [lindex $drains 5]]
+    set vss_strips [strips MOEF S]
+    foreach name {MOEDL MOEDR} {
+        lappend vss_strips {*}[strips $name D] {*}[strips $name S]
+    }
+    set left_end [expr {[geo MOEDL x] - $dummy_rx}]
+    set right_end [expr {[geo MOEDR x] + $dummy_rx}]
+    bus MOEF $vss_strips vss 1.4 [expr {$mirror_sh - 0.1}] [expr {[lindex [strips MOEDL D] 0] - 0.1}] [expr {$right_end + 0.8}]
+    bus MOEF $ov_y_strips ov_y -0.95 0.95 [expr {$left_end - 0.8}] [expr {[lindex $ov_y_strips end] + 0.1}]
+    bus MOEF $ov_a_strips ov_a [expr {-$mirror_sh + 0.1}] -1.4 [expr {[lindex $ov_a_strips 0] - 0.1}] [expr {[lindex $ov_a_strips end] + 0.1}]
+    ring_tap $right_end [expr {$y + 1.4}] [expr {$y + $mirror_sh - 0.1}]
+    set yc [expr {$y + ($mirror_sh + 1.3) / 2}]
+    via via3 [expr {$right_end + 0.6}] $yc
+    riser vss [expr {$right_end + 0.6}] $yc
+    via via3 [expr {$left_end - 0.6}] $y
+    riser ov_y [expr {$left_end - 0.6}] $y
+
+    # Tie the dummy gates to the source bar
+    foreach name {MOEDL MOEDR} {
+        set xd [geo $name x]
+        set gy [geo $name gy]
+        rect metal3 vss [expr {$xd - $dummy_rx + 0.3}] [expr {$y + 1.3}] [expr {$xd + $dummy_rx - 0.3}] [expr {$y + $gy + 0.2}]
+        foreach xg [gates $name] { via via2 $xg [expr {$y + $gy}] }
+    }
+
+    # Join the mirror gate to the ov_a strips on one riser
+    set xg [lindex [gates MOEF] 5]
+    gate_stack MOEF $xg -1
+    set yc [expr {$y - ($mirror_sh + 1.3) / 2}]
+    via via3 $xg $yc
+    riser ov_a $xg $yc
+
+    # Wire the rest of the comparator; MOA's gate stack sits on the in strap and needs no riser
+    hook MOA ov_a "" ov_tail 1
+    hook MOB ov_y vref ov_tail -1
+    hook MOT ov_tail bias_p vdd 1
+    hook MOX ov_x vss ov_y 1
+    hook MOD ov_x ov_x vss 1
+    hook MOZ ov_x iref vss 1
+
+    # Wire the replica: its in strip joins the common-gate source, rr and its ring run down
+    set x [geo MRR x]
+    set replica_rx [geo MRR rx]
+    set replica_sh [geo MRR sh]
+    set band [expr {$floor_sink_y - $gate_y}]
+    bar MRR D in [expr {$band - 0.7}] [expr {$band + 0.7}] [expr {[lindex [strips MCG S] end] - 0.1}] ""
+    bar MRR S rr [expr {-$replica_sh + 0.1}] -0.25 "" [expr {$x + $replica_rx + 0.8}]
+    set yc [expr {$gate_y - ($replica_sh + 0.15) / 2}]
+    via via3 [expr {$x + $replica_rx + 0.6}] $yc
+    riser rr [expr {$x + $replica_rx + 0.6}] $yc
+    ring_tie MRR vss -1
+    set xg [lindex [gates MRR] 0]
+    riser rr $xg [gate_stack MRR $xg -1]
+
+    # Wire the floor; MFA and MFB sit on ftail, so their rings go to vss
+    hook MS2_floor in iref vss -1 join [expr {[lindex [strips MRR D] 0] - 0.1}]
+    hook MS1_floor rref iref vss -1
+    hook MFT ftail iref vss -1
+    hook MPU gate fo vdd 1
+    hook MFB fm gate ftail 1 ring vss
+    hook MFA fo rr ftail 1 ring vss
+    hook MFO fo fm vdd 1
+    hook MFM fm fm vdd 1
+    hook MPD rref rref vdd 1
+    hook MPR rr rref vdd 1
+
+    # Bring vdd, iref and bias_p down the left edge
+    foreach {net x} $trunk { trunk $net $x }
+
+    # Run vref out to its label at the left edge
+    lappend ::span(low,vref) $vref_x
 
     # Feed the ground of the channel devices from the top of the star pad
-    rect metal5 vss -1.5 [expr {$pad_y2 - 0.5}] 1.5 [expr {$::track(vss) + 0.5}]
-    via via4 0 $::track(vss) 2.8 0.6
-    rect metal4 vss -1.5 [expr {$::track(vss) - 0.35}] 1.5 [expr {$::track(vss) + 0.35}]
-    via via3 0 $::track(vss) 2.8 0.2
-    lappend ::span(vss) -1.5 1.5
+    set vss_y $::track(main,vss)
+    rect metal5 vss -1.5 [expr {$pad_y2 - 0.5}] 1.5 [expr {$vss_y + 0.5}]
+    via via4 0 $vss_y 2.8 0.6
+    rect metal4 vss -1.5 [expr {$vss_y - 0.35}] 1.5 [expr {$vss_y + 0.35}]
+    via via3 0 $vss_y 2.8 0.2
+    lappend ::span(main,vss) -1.5 1.5
 
-    # Draw the tracks of the main channel
-    foreach net $tracks {
-        set xs $::span($net)
-        if {[llength $xs] < 2} { error "track $net has [llength $xs] connection" }
+    # Draw the tracks of both channels
+    foreach key [lsort [array names ::span]] {
+        lassign [split $key ,] lane net
+        set xs $::span($key)
+        if {[llength $xs] < 2} { error "$lane track $net has [llength $xs] connection" }
         set xs [lsort -real $xs]
         set x1 [expr {[lindex $xs 0] - 0.3}]
         set x2 [expr {[lindex $xs end] + 0.3}]
-        rect metal3 $net $x1 [expr {$::track($net) - 0.2}] $x2 [expr {$::track($net) + 0.2}]
+        rect metal3 $net $x1 [expr {$::track($key) - 0.2}] $x2 [expr {$::track($key) + 0.2}]
     }
 
     # Label the remaining ports
-    port_label vdd 1 metal3 [expr {[lindex [lsort -real $::span(vdd)] 0] - 0.1}] $::track(vdd)
+    port_label vdd 1 metal3 [expr {[lindex [lsort -real $::span(main,vdd)] 0] - 0.1}] $::track(main,vdd)
     port_label vss 2 metal5 0 [expr {($pad_y1 + $pad_y2) / 2}]
-    port_label base 7 metal3 0 $::track(base)
-    port_label iref 8 metal3 $iref_x $::track(iref)
+    port_label gate 5 metal3 [expr {$cg_gate_x + 1.0}] $::track(low,gate)
+    port_label base 7 metal3 0 $::track(main,base)
+    port_label iref 8 metal3 $iref_x $::track(main,iref)
+    port_label vref 9 metal3 $vref_x $::track(low,vref)
 
     puts "checking spacing of [llength $::shapes] shapes"
     check_shapes
