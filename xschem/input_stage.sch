@@ -261,8 +261,8 @@ T {mirror input,
 T {opens once ov_y passes
 its Vth, so ov_x idles
 at vss and MO3 is off} 690 -330 0 0 0.2 0.2 {}
-T {30 nA holds
-ov_x at vss} 900 -170 0 0 0.2 0.2 {}
+T {holds ov_x
+at vss} 900 -170 0 0 0.2 0.2 {}
 T {several mA at 0.45 V,
 minimum L for least
 leakage at ff_hot} 1060 140 0 0 0.2 0.2 {}
@@ -343,11 +343,11 @@ N 2300 -560 2380 -560 {}
 C {devices/lab_wire.sym} 2000 -250 0 0 {name=l122 lab=fo}
 N 2420 -530 2420 -480 {}
 C {devices/lab_pin.sym} 2420 -480 0 1 {name=l123 lab=gate}
-T {0.35 uA, the replica
-and its return} 1180 380 0 0 0.2 0.2 {}
-T {one common-gate finger at 0.35 uA:
+T {0.3 to 0.5 uA, the
+replica and its return} 1180 380 0 0 0.2 0.2 {}
+T {one common-gate finger at 0.4 uA:
 rr sits at the gate voltage of about
-3 uA, 70 to 120 mV below the idle gate} 1540 -250 0 0 0.2 0.2 {}
+3 uA, 90 to 130 mV below the idle gate} 1540 -250 0 0 0.2 0.2 {}
 T {returns the replica
 current to vss} 1680 330 0 0 0.2 0.2 {}
 T {20 uA tail} 2060 330 0 0 0.2 0.2 {}

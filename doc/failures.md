@@ -49,7 +49,7 @@ With the tap at the common-gate source, the wiring from the pad to that source l
 **A burst of output edges on one large event.** A 3000-cell event with every cell fired at once gave 5 rising output edges at tt (overload bench, extracted input stage), and LYSO-shaped events of 300 and 3000 cells gave 3 and 9 (scintillation bench), where exactly one is right. The overflow clamp was a switch: a detector on the common-gate gate turned a follower-driven NMOS fully on as the regulator pulled the gate down, and off as the gate rose. Fully on, the clamp pulled the input to 0.17 V, the regulator lifted the gate, the common gate over-conducted and released the comparator, and the clamp came back on while the SiPM current was still above the 100 uA input sink. The attempts ran on scratch copies of the overload and scintillation decks with the schematic netlists:
 1. A behavioural clamp that conducts in proportion (20 to 80 mS) above vref plus 40 mV gave one edge in both decks at tt and an overload settle of 60 to 140 ns. With its onset at 0.38 V the settle took 220 ns, because below the onset only the input sink discharges the detector, so the onset must sit within a few tens of millivolts of vref.
 2. The same clamp on transistors, a PMOS pair comparing in with vref whose vref side, less a fixed sink, was mirrored into the clamp, gave one edge at the five corners except at ss_hot, where the 300- and 3000-cell LYSO events gave two. While the input sat between vref and the onset, the regulator had wound the gate down to 0.09 V, and climbing back at a rate set by a few millivolts of error it let the input sink pull the input 10 mV below vref, which the common gate then returned with 48 uA of over-conduction. The fixed sink also left the clamp's gate at 0.17 to 0.33 V at idle, where it leaked 10 uA at ff_cold.
-3. A floor under the gate was added: a replica of one common-gate finger at 0.35 uA sets the gate voltage of about 3 uA of common-gate current, and an amplifier lifts the gate through a PMOS when it falls below that, so the common gate keeps conducting and the regulator never winds up. The clamp's drive became a 1.5 to 1 current comparison of the two sides of the pair, and a PMOS in series passes the excess only once its node passes a threshold, so the clamp's gate idles at vss (70 nA of leakage at ff_hot instead of 230 nA). Before the series PMOS, LYSO events of 120, 300, 1000 and 3000 cells and the prompt 3000-cell event each gave exactly one edge at the five corners, with the input at most 4 mV below vref. With it, `signoff sim` of the overload and scintillation benches on the schematic gave one edge for each event at every corner and an overload settle of 70 to 99 ns.
+3. A floor under the gate was added: a replica of one common-gate finger at about 0.4 uA sets the gate voltage of about 3 uA of common-gate current, and an amplifier lifts the gate through a PMOS when it falls below that, so the common gate keeps conducting and the regulator never winds up. The clamp's drive became a 1.5 to 1 current comparison of the two sides of the pair, and a PMOS in series passes the excess only once its node passes a threshold, so the clamp's gate idles at vss (70 nA of leakage at ff_hot instead of 230 nA). Before the series PMOS, LYSO events of 120, 300, 1000 and 3000 cells and the prompt 3000-cell event each gave exactly one edge at the five corners, with the input at most 4 mV below vref. With it, `signoff sim` of the overload and scintillation benches on the schematic gave one edge for each event at every corner and an overload settle of 70 to 99 ns.
 
 Two floors failed on the way. One drove its pull-up through an inverter whose threshold was referred to vss, so an input lifted to 0.38 V turned it on and held the gate high after the event. One with digital inverters switched every 4 to 5 ns at the fast corners and left the output high. The floor amplifier's tail then sat 24 to 98 mV in triode in the saturation bench at tt, ss_hot and ff_hot, because its 1 um input pair needed a large gate voltage; an 8 um pair and load in weak inversion left 63 mV or more at every corner.
 
