@@ -95,7 +95,7 @@ pex-max: $(DRAWN:%=$(LAYOUT_DIR)/%.gds) netlist
 	  echo "| Figure | Typical extraction | Maximum resistance | Unit |"; \
 	  echo "|---|---|---|---|"; \
 	  echo "| Input resistance at 1 MHz (rin_ohm) | $$rin_typical | $$rin_max | Ohm |"; \
-	  echo "| Threshold offset at code 12 (offset_pe) | $$offset_typical | $$offset_max | p.e. |"; \
+	  echo "| Threshold offset at code 4, 1 p.e. (offset_pe) | $$offset_typical | $$offset_max | p.e. |"; \
 	} > doc/max_resistance.md
 	@cat doc/max_resistance.md
 

@@ -118,6 +118,8 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 
 **Benches bounded by their maximum step.** The channel, hysteresis and threshold benches spent most of their time points on their 2 ns maximum step (14,800 of 15,889 points in the channel bench at tt), not on their edges. The channel bench now takes at most 5 ns and the DAC code walk 5 ns. In `signoff sim signoff/readout.toml channel dac --corner tt --samples 0`, against the whole run before the change, the channel bench took 7169 points and 202 s with no error, and the DAC bench gave a step of 0.24968 against 0.24966 p.e. and a DNL of 0.0076 against 0.0055 LSB. The hysteresis and threshold benches keep 2 ns, because a longer step stopped them where the comparator trips: the hysteresis bench with 5 ns at tt at 5.83 us, and with gear of at most second order at ss_hot at 3.76 us (and where it ran through, at tt, its least release share moved from 30.02 to 30.93%); the threshold bench with 10 ns in mismatch samples 6 and 21 of a CI run on a clean clone, 'timestep too small' at vref.
 
+**Maximum-resistance extraction without the nodesets' nets.** Since the loop and rin benches start from nodesets, `make pex-max` failed in the rin bench: Magic's own extraction names only the ports and the two probed nets, so the nodeset's inner nets (the gain mirror's replica first) did not exist, and ngspice refuses a nodeset on a missing node whose value is an expression of vdd with a syntax error. The extraction script now names every inner net of the nodesets, in the input stage by a device terminal on it and in the gain mirror, whose devices carry no terminal names, by the devices of one length (the cascodes' gate is vcas, the input cascode's source s0, the replica pair's body replica), and gives a net that extresist split entirely into pieces the bare name on its most used piece.
+
 **Loop injected into a net of its own.** The first loop bench joined its injection source to `xdut.xchannel.in`, which is not a node, because the input is a port of the channel and keeps the top-level name `in`. The source floated and the bench divided by zero.
 
 **DAC bench timed out on the extracted front end.** With the input stage and the gain mirror extracted with resistance, each of the 64 operating points of the DAC bench started from zero, failed its 400 Newton iterations and finished only by gmin stepping. A sample took up to 13 CPU minutes, the typical run passed the bench's 20 minutes, and six of the seven crossings gave no figure. The bench now drives the six bit drivers from one code voltage and sweeps it with `.dc` from 0 to 63, so each code starts from the solution of the one before (about 3 CPU minutes a corner, transient included, with the same step and DNL at tt: 0.2515 p.e. and 0.028 LSB).
