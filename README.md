@@ -191,7 +191,7 @@ The input stage and the gain mirror are drawn by short Magic scripts in `layout/
 
 | cell | size | matching |
 |---|---|---|
-| input_stage | 109.5 x 91.4 um | five sink units in one row, input sink in the middle, dummies at both ends, each source on its own Metal5 strap of equal resistance to one vss point |
+| input_stage | 109.8 x 101.1 um | five sink units in one row, input sink in the middle, dummies at both ends, each source on its own Metal5 strap of equal resistance to one vss point; the overflow comparator's mirror interleaved in the order F E E F F F F E E F between dummies, and its pair, the floor's pair, load and sinks side by side |
 | gain_mirror | 69.7 x 33.0 um | five units in the order 1 2 0 3 4 with their cascodes below them, dummies at both ends, an equal via stack from each source to the vdd bus |
 
 ![input stage](doc/input_stage_layout.png)
