@@ -28,7 +28,11 @@ PINS = {
     "vdd": ("supply", "Supply."),
     "vss": ("supply", "Ground."),
     "in": ("input", "SiPM anode. The regulation loop holds it at vref, and the signal current leaves through it."),
-    "vref": ("input", "Reference of the input level, 0.3 V. The testbenches drive it through 1 kOhm with 10 pF at the pin."),
+    "vref": ("input", "Reference of the input level, 0.3 V. The regulation loop copies vref onto the SiPM anode, so its "
+                      "noise and ripple drive the detector's capacitance (3600 cells of Cd + Cm, about 290 pF) and reach "
+                      "the comparator as four times that current, 290 pF times dV/dt. Drive it as the testbenches do, "
+                      "from a quiet 0.3 V through 1 kOhm with 10 pF at the pin. The noise rows assume no more noise on "
+                      "vref than that 1 kOhm resistance's own."),
     "thr0": ("input", "Threshold code, bit 0 (LSB). CMOS level, high is vdd."),
     "thr1": ("input", "Threshold code, bit 1."),
     "thr2": ("input", "Threshold code, bit 2."),
