@@ -209,17 +209,17 @@ the whole run named in the README.
      - The gain mirror's replica MR1 is in triode at every corner and the main units sit 7 mV from triode at ss_cold.
      - serious
      - MR1 at 0.65u/0.2u, MR2 at 48u with its bulk on its own source, cascodes at 140u/0.35u (three recorded attempts in doc/failures.md).
-     - Bench saturation, row saturation_margin (at least 20 mV at every corner; worst 34 mV); row mirror_systematic of signoff/gain_mirror.toml, now met; row rise_time (worst 9.58 ns).
+     - Bench saturation, row saturation_margin (at least 20 mV at every corner; worst 34 mV); row mirror_systematic of signoff/gain_mirror.toml, now met; row rise_time (worst 9.48 ns).
    * - A3
      - The regulator's top PMOS pair is in triode at every corner, so the input resistance is set by the DC gain; the cascode amplifier's pair in the input stage is 31 mV in triode at ff_hot.
      - serious
      - Regulator pair at 104u/0.85u with a new cascode bias and a smaller folding node; the amplifier's loads widened to 4u/4u.
-     - Row saturation_margin; rows input_resistance (worst 4.29 Ohm), phase_margin (worst 52.1 deg), phase_margin_no_detector (now met, worst 45.6 deg) and base_cascode_margin (worst 56.1 deg) at every corner.
+     - Row saturation_margin; rows input_resistance (worst 4.29 Ohm), phase_margin (worst 52.2 deg), phase_margin_no_detector (now met, worst 45.1 deg) and base_cascode_margin (worst 56.0 deg) at every corner.
    * - A4
      - The comparator's fixed 3.5 uA hysteresis exceeds a 0.25 p.e. threshold, so the output can stay high after an event, and no row counts that.
      - serious
      - The comparator gives its decision as hold, and the DAC removes a copy of half the threshold current from the comparator input while hold is high. The retrigger bench counts an output still high 150 ns after an event.
-     - Bench hysteresis, rows release_low and release_high (25 to 80% of the trip point at codes 1, 2, 4, 12, 32 and at trim -16 and 15, every corner; worst 29.6 and 61.8%); rows stuck_half_pe and stuck_one_pe (0 and 0).
+     - Bench hysteresis, rows release_low and release_high (25 to 80% of the trip point at codes 1, 2, 4, 12, 32 and at trim -16 and 15, every corner; worst 29.3 and 61.7%); rows stuck_half_pe and stuck_one_pe (0 and 0).
    * - A5
      - The overload bench runs at zero threshold and never looks at the comparator output, so a comparator stuck after the event passes.
      - serious
@@ -234,10 +234,10 @@ the whole run named in the README.
      - A hysteresis copied from the code current follows the code, not the threshold, while the 8-LSB pedestal stands.
      - serious
      - Unsigned code thr[5:0] from zero and a signed trim trim[4:0] of quarter LSB (-16 to 15) in place of the pedestal; the copy is of the threshold bits alone.
-     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down (0.940 and 0.963 p.e. at tt, against 0.89).
+     - Bench hysteresis, rows release_low, release_high, trim_range_up and trim_range_down (0.941 and 0.963 p.e. at tt, against 0.90).
    * - P2
      - A hysteresis current that joins the node ahead of the benches' ammeter would enter the DAC bench's step and DNL.
      - serious
      - The copy leaves the DAC through its own port hyst, which the benches join on the comparator's side of the ammeter.
-     - Rows dac_step (0.2498 p.e. at tt), dnl and dnl_mismatch (worst 0.0409 and 0.203 LSB).
+     - Rows dac_step (0.2500 p.e. at tt), dnl and dnl_mismatch (worst 0.0303 and 0.174 LSB).
 

@@ -26,12 +26,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit 5eef652 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 26 minutes on 8 cores with nothing else running, of which the channel's benches took 23 minutes, as in the run of e6b41c4 before it, which passed in the same way. Summed over their runs, the run folders read dac 3143 s (35 runs), retrigger 2086 s (5), threshold 948 s (35), hysteresis 704 s (5), channel 444 s (5), pulse 418 s (5), overload 246 s (5), step 237 s (1) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point, after the loop bench had found no operating point at two corners on one extraction (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit e4ef5ef with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 28 minutes on 8 cores with nothing else running, of which the channel's benches took 24 minutes. Summed over their runs, the run folders read dac 3153 s (35 runs), retrigger 2019 s (5), model 1427 s (5), threshold 921 s (35), hysteresis 646 s (5), noise 438 s (5), pulse 435 s (5), channel 425 s (5), scintillation 255 s (5), step 216 s (1), overload 180 s (5) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point, after the loop bench had found no operating point at two corners on one extraction (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-24 10:26 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-25 08:39 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,62 +39,66 @@ Run: `signoff run signoff/readout.toml`, 2026-12-24 10:26 UTC, verdict OPEN. Wor
 | Wrong fire decisions of the whole channel from power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias settled after the supply ramp, fast and slow ramps | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Bias reference current after start-up, lowest of both ramps | at least 1 | 6.1457 | uA | ss_cold | 6.1457 | 15.249 | met on the schematic |
-| Regulation-loop phase margin with the SiPM model attached | at least 50 | 52.097 | deg | ff_cold | 52.097 | 64.177 | met on the schematic |
-| Input resistance at 1 MHz | at most 10 | 4.2854 | Ohm | ss_hot | 1.7982 | 4.2854 | met on the schematic |
-| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | met on the schematic |
-| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.5843 | ns | ss_cold | 4.2894 | 9.5843 | missed on the schematic (stretch) |
-| Single-cell 1/e recovery at the comparator input | at most 45 | 26.538 | ns | ss_hot | 17.284 | 26.538 | met on the schematic |
-| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3895 |  | ff_hot | 3.3895 | 5.6471 | missed on the schematic (stretch) |
-| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.29605 | p.e. | tt, sigma of 30 samples | 0.29605 | 0.29605 | met on the schematic |
-| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.2498 | p.e. | tt | 0.2498 | 0.2498 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.040878 | LSB | ss_cold | 0.0041517 | 0.040878 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.20298 | LSB | tt sample 15 | 0.021915 | 0.20298 | met on the schematic |
-| Channel and bias power, idle, from a transient | at most 3 | 1.9349 | mW | tt | 1.9349 | 1.9349 | met on the schematic |
-| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.5457 | % | ff_cold | 0.26749 | 4.5457 | met on the schematic |
+| Regulation-loop phase margin with the SiPM model attached | at least 50 | 52.164 | deg | ff_cold | 52.164 | 64.488 | met on the schematic |
+| Input resistance at 1 MHz | at most 10 | 4.2879 | Ohm | ss_hot | 1.7988 | 4.2879 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input | at most 10 | 9.4804 | ns | ss_cold | 4.2819 | 9.4804 | met on the schematic |
+| Single-cell 10 to 90% rise at the comparator input, stretch goal | at most 7 | 9.4804 | ns | ss_cold | 4.2819 | 9.4804 | missed on the schematic (stretch) |
+| Single-cell 1/e recovery at the comparator input | at most 45 | 26.783 | ns | ss_hot | 17.578 | 26.783 | met on the schematic |
+| Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3819 |  | ff_hot | 3.3819 | 5.6304 | missed on the schematic (stretch) |
+| Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.3003 | p.e. | tt, sigma of 30 samples | 0.3003 | 0.3003 | met on the schematic |
+| Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.24995 | p.e. | tt | 0.24995 | 0.24995 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.03032 | LSB | ss_cold | 0.005297 | 0.03032 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.17362 | LSB | tt sample 15 | 0.016028 | 0.17362 | met on the schematic |
+| Channel and bias power, idle, from a transient | at most 3 | 1.9792 | mW | tt | 1.9792 | 1.9792 | met on the schematic |
+| Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.3891 | % | ff_cold | 0.27053 | 4.3891 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.4843 | ns | tt | 1.4843 | 1.4843 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.11396 | p.e. | ss_hot | 0.02267 | 0.11396 | met on the schematic |
-| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.551 | deg | ff_hot | 45.551 | 51.565 | met on the schematic |
-| Threshold DAC step from the cell amplitudes that fire codes 4 and 8, transient | at least 0.2375, at most 0.2625 | 0.25 | p.e. | tt | 0.25 | 0.25 | met on the schematic |
+| Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.10651 | p.e. | ss_hot | 0.0085303 | 0.10651 | met on the schematic |
+| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.129 | deg | ff_hot | 45.129 | 51.236 | met on the schematic |
+| Threshold DAC step from the cell amplitudes that fire codes 4 and 8, transient | at least 0.2375, at most 0.2625 | 0.25195 | p.e. | tt | 0.25195 | 0.25195 | met on the schematic |
 | Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 54.202 | deg | ff_cold | 54.202 | 67.356 | met on the schematic |
-| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0992 | V | ss_cold | 1.0762 | 1.0992 | missed on the schematic |
-| Input back within 50 mV of its idle level after a 3000-cell event, before the first test cell at 0.2 us | at most 200 | 120 | ns | ss_cold | 99.5 | 120 | met on the schematic |
-| First single cell after a 3000-cell event from which each test cell gives exactly one output edge, code 2 (0.5 p.e.) | at most 1 | 0.5 | us | ss_cold | 0.2 | 0.5 | met on the schematic |
+| Highest input voltage during a 3000-cell event | at most 0.6 | 1.0945 | V | ss_cold | 1.0622 | 1.0945 | missed on the schematic |
+| Input back within 50 mV of its idle level after a 3000-cell event, before the first test cell at 0.2 us | at most 200 | 103 | ns | ss_hot | 75 | 103 | met on the schematic |
+| First single cell after a 3000-cell event from which each test cell gives exactly one output edge, code 2 (0.5 p.e.) | at most 1 | 0.5 | us | tt | 0.5 | 0.5 | met on the schematic |
+| Rising output edges of a 3000-cell event with every cell fired at once, code 2 (0.5 p.e.) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Rising output edges of a 300-cell scintillation event (0.5 ns rise, 40 ns decay), code 2 (0.5 p.e.) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Rising output edges of a 3000-cell scintillation event (0.5 ns rise, 40 ns decay), code 2 (0.5 p.e.) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Scintillation events after which the output is still high 1 us on, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Extra output pulses over five single-cell events with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Single-cell events missed with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 | 1 |  | tt | 0 | 1 | missed on the schematic |
+| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 | 3 |  | ff_cold | 0 | 3 | missed on the schematic |
 | Single-cell events after which the output is still high 150 ns on, with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Single-cell events after which the output is still high 150 ns on, with input noise, code 4 (1 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Single-cell events after which the output is still high 150 ns on, with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic (stretch) |
 | Extra output pulses over five single-cell events with input noise, code 4 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 10 |  | ff_cold | 2 | 10 | missed on the schematic (stretch) |
-| Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.599 | % | ff_cold | 29.599 | 30.647 | met on the schematic |
-| Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.8 | % | ff_hot | 56.288 | 61.8 | met on the schematic |
-| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.296 p.e. at tt over 30 samples) | at least 0.89 | 0.94047 | p.e. | tt | 0.94047 | 0.94047 | met on the schematic |
-| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.296 p.e. at tt over 30 samples) | at least 0.89 | 0.96257 | p.e. | tt | 0.96257 | 0.96257 | met on the schematic |
-| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 56.102 | deg | ff_hot | 56.102 | 65.352 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 9 |  | ff_cold | 3 | 9 | missed on the schematic (stretch) |
+| Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.253 | % | ff_cold | 29.253 | 30.5 | met on the schematic |
+| Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.663 | % | ff_hot | 55.586 | 61.663 | met on the schematic |
+| Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.296 p.e. at tt over 30 samples) | at least 0.89 | 0.94112 | p.e. | tt | 0.94112 | 0.94112 | met on the schematic |
+| Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.296 p.e. at tt over 30 samples) | at least 0.89 | 0.96321 | p.e. | tt | 0.96321 | 0.96321 | met on the schematic |
+| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 55.999 | deg | ff_hot | 55.999 | 65.199 | met on the schematic |
 | Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources), idle channel | at least 20 | 33.983 | mV | ff_hot | 33.983 | 51.408 | met on the schematic |
+| Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources, overflow comparator and floor amplifier), idle channel | at least 20 | 33.976 | mV | ff_hot | 33.976 | 51.412 | met on the schematic |
 <!-- end of results -->
 
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-24 10:02 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-25 08:39 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Baseline-sink current against four input sinks, extracted input stage alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.24473 | p.e. | tt, sigma of 30 samples | 0.24473 | 0.24473 | met |
-| Baseline-sink current against four input sinks without mismatch, extracted input stage alone, every corner | at least -0.1, at most 0.1 | -0.022128 | p.e. | ff_hot | -0.022128 | -0.0090052 | met |
+| Baseline-sink current against four input sinks, extracted input stage alone, in photoelectrons at the comparator node, sigma over mismatch samples (its share of the threshold offset row) | at most 0.5 | 0.25519 | p.e. | tt, sigma of 30 samples | 0.25519 | 0.25519 | met |
+| Baseline-sink current against four input sinks without mismatch, extracted input stage alone, every corner | at least -0.1, at most 0.1 | -0.0234 | p.e. | ff_hot | -0.0234 | 0.0051348 | met |
 <!-- end of results -->
 
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-24 10:02 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-25 08:39 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +154,7 @@ The threshold is set by the code on thr[5:0] in steps of 0.25 photoelectron from
 
 `gon_sipm_readout/model.py` is the closed-form response of the loaded SiPM after D. Marano et al., "New Improved Model and Accurate Analytical Response of SiPMs Coupled to Read-Out Electronics" (sections on the transfer function and the current response), with the front end as one pole: F(s) = G (1 + s tau_z) / ((1 + s tau_p1)(1 + s tau_p2)(1 + s tau_out)), where tau_p1 = Rq (Cd + Cq) + Rin (Cin + N Cd). The corner files in `gon_sipm_readout/corners/` hold Rin, Cin, G and tau_out of each corner. The model bench (`benches/model/corner.py`) writes them from block simulations at that corner: an AC run for Rin and Cin, and a current step into the input with the dark detector attached, whose settled ratio is G. tau_out is the one pole for which the model gives the single-cell peak that the measured step response gives for the cell's own current. The same bench runs the pulse bench again and prints the model's peak error (row model_agreement).
 
-The one-pole front end passes the fast charge through Cq at once, so the model's peak and area match the transistors but its rise does not: 0.2 to 1.0 ns from `model pulse --cells 1` at the five corners on the committed corner files, against 4.2 to 9.5 ns from the pulse bench in the channel's run of the results table, and it is linear in the number of fired cells. Use the pulse bench for the rise and recovery. `budget` reads the committed record `gon_sipm_readout/signoff_record.csv` of a whole sign-off run, which names that run, or a run folder given with `--run`.
+The one-pole front end passes the fast charge through Cq at once, so the model's peak and area match the transistors but its rise does not: 0.20 to 0.61 ns from `model pulse --cells 1` at the five corners on the committed corner files, against 4.3 to 9.5 ns from the pulse bench in the channel's run of the results table, and it is linear in the number of fired cells. Use the pulse bench for the rise and recovery. `budget` reads the committed record `gon_sipm_readout/signoff_record.csv` of a whole sign-off run, which names that run, or a run folder given with `--run`.
 
 ## Channel controller
 
