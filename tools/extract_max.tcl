@@ -85,7 +85,7 @@ proc written_name {text names terminal} {
     set root [dict get $names $terminal]
     set written {}
     dict for {name node} $names {
-        if {$node eq $root && [regexp -line -- "(^|\\s)[string map {. \\.} $name](\\.\[tn\]\[0-9\]+)?(\\s|\$)" $text]} {
+        if {$node eq $root && [has_piece $text $name]} {
             lappend written $name
         }
     }
