@@ -78,9 +78,10 @@ RULES = (
 # The hysteresis copies are left out: while the comparator is low they pull
 # their switch node to vss by design, and the hysteresis bench's release
 # rows judge them while they conduct. So are the overflow comparator's mirror
-# output and series switch and the floor amplifier's load and pull-up: in the
-# idle channel they hold the clamp and the pull-up off, in triode or cut off
-# by design, and the overload and scintillation benches judge them in action
+# output, series switch, pull-down and clamp and the floor amplifier's load
+# and pull-up: in the idle channel they hold the clamp and the pull-up off, in
+# triode or cut off by design, and the overload and scintillation benches
+# judge them in action
 
 
 @dataclasses.dataclass(frozen=True)
