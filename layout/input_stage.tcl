@@ -579,7 +579,7 @@ proc draw {} {
     via via3 $in_riser $in_y
     riser in $in_riser $in_y
 
-    # Lay the lower channel out from the old gate strap down, the lower row under it
+    # Lay the lower channel out from the gate strap down, the lower row under it
     set drain_y [expr {$gate_y - [geo MCG ry] - 1.6}]
     set gate_strap_y [expr {$drain_y - 1.2}]
     set i 0
