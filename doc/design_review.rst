@@ -24,7 +24,7 @@ First review
      - Threshold offset at tt: 10 um2 sink units give 0.55 to 0.6 p.e. sigma against 0.5.
      - serious
      - NMOS sink units of 95 um2 and PMOS mirror units of 30 um2 (cut from 40 um2 for the rise at ss_cold).
-     - ``make mc`` and the row threshold_offset (30 samples at tt), met with the front end extracted. ``make mc-split`` ran the same samples with mismatch only in the sinks (0.26 p.e.) and only in the mirror (0.26 p.e.) on the schematics, recorded in doc/mismatch_split.md.
+     - ``make mc`` and the row threshold_offset (30 samples at tt), met with the front end extracted. ``make mc-split`` ran the same samples with mismatch only in the sinks (0.29 p.e.) and only in the mirror (0.22 p.e.) on the schematics, recorded in doc/mismatch_split.md.
    * - R2
      - Baseline sink drain at the comparator node and input sink drain at 0.3 V: the Early effect moves the mean threshold by 0.6 to 2.4 p.e.
      - serious

@@ -16,7 +16,7 @@ DEVICE = re.compile(r"^(X\S+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b")
 
 # Devices that keep their mismatch in each split, by cell and instance name
 SPLITS = {
-    "sinks": {"input_stage": re.compile(r"^XMS")},
+    "sinks": {"input_stage": re.compile(r"^XMS(0|\[)")},
     "mirror": {"gain_mirror": re.compile(r"^XM[AC]")},
 }
 ALL = re.compile(r"")
