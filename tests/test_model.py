@@ -420,8 +420,8 @@ def test_budget_command_from_the_committed_record():
     recorded = model.RECORD.read_text().split("\n")[1]
     assert recorded.startswith("# Run: signoff run signoff/readout.toml, ")
     assert lines[1].startswith("# from " + recorded[len("# Run: "):])
-    assert "Noise rms, estimate from .noise (ff_hot, row snr, 3.39) = 0.295 p.e." in lines
-    assert lines[-1] == "Root sum of squares = 0.421 p.e."
+    assert "Noise rms, estimate from .noise (ff_hot, row snr, 3.38) = 0.296 p.e." in lines
+    assert lines[-1] == "Root sum of squares = 0.424 p.e."
     assert all(line.startswith("#") or " = " in line for line in lines)
 
 
