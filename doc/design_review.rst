@@ -239,5 +239,5 @@ the whole run named in the README.
      - A hysteresis current that joins the node ahead of the benches' ammeter would enter the DAC bench's step and DNL.
      - serious
      - The copy leaves the DAC through its own port hyst, which the benches join on the comparator's side of the ammeter.
-     - Rows dac_step (0.2500 p.e. at tt), dnl and dnl_mismatch (worst 0.0303 and 0.174 LSB).
+     - Rows dac_step (0.2500 p.e. at tt), dnl and dnl_mismatch (worst 0.0304 and 0.174 LSB).
 
