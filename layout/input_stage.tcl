@@ -297,7 +297,6 @@ proc hook {name drain gate source dir args} {
         set layer [expr {[geo $name ring] ? "metal2" : "metal1"}]
         rect $layer "" [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$yg - $dir * 0.6}]
     }
-    return [list $xg $ys]
 }
 
 # Place devices left to right from x0 on one row, ring to ring gap apart
