@@ -31,7 +31,7 @@ help:
 	@echo "make mc                      threshold offset over 30 fixed-seed mismatch samples at tt"
 	@echo "make mc-split                threshold offset with mismatch only in the sinks, then only in the mirror"
 	@echo "make crossings               shortest benches at the crossings of the ranges, into doc/crossings.md"
-	@echo "make nodeset                 working-point nodesets of the loop and rin benches, from a loop run at tt"
+	@echo "make nodeset                 working-point nodesets of the loop and rin benches, from loop runs at tt, ss_cold and ff_cold"
 	@echo "make model-corners           model bench at the five corners, corner files into gon_sipm_readout/corners"
 	@echo "make logic                   controller RTL: self-checking Icarus bench and reset test"
 	@echo "make flow                    controller through the stock OpenROAD flow: slacks, routing violations"
@@ -115,10 +115,10 @@ mc-split: netlist layout
 crossings: netlist layout
 	$(PYTHON) tools/sweep.py crossings
 
-# Solve the working point from the loop bench's run folder at tt
+# Solve the working point of each process from the loop bench's run folders
 nodeset: netlist layout
-	signoff sim $(CONFIG) loop --corner tt --samples 0 --out build/nodeset
-	$(PYTHON) tools/nodeset.py --run build/nodeset/spec/loop/tt
+	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_cold --samples 0 -j 3 --out build/nodeset
+	$(PYTHON) tools/nodeset.py --runs build/nodeset/spec/loop
 
 # Run the model bench at every corner, two at a time, and copy its corner
 # files into the package. A corner that misses model_agreement still writes

@@ -4,9 +4,9 @@
 .include benches/code.spice
 .include benches/nodeset.spice
 * Code 4 (1 p.e.) keeps the comparator idle, off its decision point, and the
-* nodesets start the solver at the working point. At code 0 without them,
-* gmin and source stepping failed on some extractions after the first Newton
-* iterations turned NaN.
+* nodesets start the solver at the working point of its process. At code 0
+* without them, gmin and source stepping failed on some extractions after the
+* first Newton iterations turned NaN.
 .param code=4
 
 * The loop is opened at the regulator's sense line. The source shorts the

@@ -26,7 +26,7 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit 98ea382 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 37 minutes on 8 cores with nothing else running, of which the channel's benches took 33 minutes; the run of e4ef5ef before it, with the same benches, took 28 and 24 minutes, and each of the longer benches took a quarter to a half longer in the later run (processor time 252 against 184 minutes in all). Summed over their runs, the run folders read dac 3932 s (35 runs), retrigger 3088 s (5), model 1987 s (5), threshold 1201 s (35), hysteresis 994 s (5), channel 655 s (5), pulse 630 s (5), noise 461 s (5), scintillation 361 s (5), step 310 s (1), cosim 240 s (1), overload 219 s (5) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point, after the loop bench had found no operating point at two corners on one extraction (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit 98ea382 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 37 minutes on 8 cores with nothing else running, of which the channel's benches took 33 minutes; the run of e4ef5ef before it, with the same benches, took 28 and 24 minutes, and each of the longer benches took a quarter to a half longer in the later run (processor time 252 against 184 minutes in all). Summed over their runs, the run folders read dac 3932 s (35 runs), retrigger 3088 s (5), model 1987 s (5), threshold 1201 s (35), hysteresis 994 s (5), channel 655 s (5), pulse 630 s (5), noise 461 s (5), scintillation 361 s (5), step 310 s (1), cosim 240 s (1), overload 219 s (5) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point of each process (ss, tt, ff), after the loop bench had found no operating point at some corners on some extractions (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
@@ -133,7 +133,7 @@ Write the datasheet from the last whole sign-off run:
 
     make datasheet
 
-`bash .ci/run` installs the Debian packages that the tests and plots use, then runs the tests, the sign-off of every configuration and the datasheet. `make help` lists the other targets. `make bench CORNER=ss VDD=1.08 TEMP=-40 CELLS=1` runs the whole channel on transistors at one process, supply and temperature, first the function bench and then the pulse of CELLS fired cells, and `make mc` runs the threshold over 30 mismatch samples. `make model-corners` refreshes the model's corner files from the model bench at the five corners, `make nodeset` rewrites the working-point nodesets of the loop and rin benches (`benches/nodeset.spice`) after a change to the circuit, `make logic` runs the controller's Icarus benches and `make flow` takes the controller through the stock OpenROAD flow.
+`bash .ci/run` installs the Debian packages that the tests and plots use, then runs the tests, the sign-off of every configuration and the datasheet. `make help` lists the other targets. `make bench CORNER=ss VDD=1.08 TEMP=-40 CELLS=1` runs the whole channel on transistors at one process, supply and temperature, first the function bench and then the pulse of CELLS fired cells, and `make mc` runs the threshold over 30 mismatch samples. `make model-corners` refreshes the model's corner files from the model bench at the five corners, `make nodeset` rewrites the working-point nodesets of the loop and rin benches (`benches/nodeset.spice`, one block for each process) after a change to the circuit, `make logic` runs the controller's Icarus benches and `make flow` takes the controller through the stock OpenROAD flow.
 
 ## Design
 

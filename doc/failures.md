@@ -114,6 +114,8 @@ Every mirror device then has 42 mV or more of Vds - Vdsat at every corner (the s
 
 **Loop bench without an operating point on one extraction.** In the clean-clone CI run of 6b8ca90, whose extraction named the parasitic nodes anew, the loop bench's operating point failed at ff_cold in both analyses with the detector attached (the regulation loop's and the baseline cascode's) and at ss_cold in the one with the pad in its place: dynamic and true gmin stepping, source stepping and the transient operating point each failed, the last with 'timestep too small' and NaN at every node. The same bench had solved at all five corners in the two runs before, on other extractions. Where an analysis failed after one that had run, the bench printed that one's figure again: 46.56 deg as the baseline cascode's margin at ff_cold and 58.54 deg as the margin without the detector at ss_cold. Each analysis of the loop bench now starts with no plot (`destroy all`), so a failed one prints nothing (checked at tt: 59.7, 48.0 and 61.6 deg, as before). On copies of the two decks with `set ngdebug`, the very first Newton iterations from the cold start already turn NaN at every node, and the outcome after them changes from deck to deck with no pattern: at code 0 with the detector, ff_cold failed every method, but solved directly once the deck gained nothing more than a 1 TOhm resistor from the detector's anode to ground; at code 4 the detector case at ff_cold solved directly, the pad case only by the transient operating point. An earlier note here that code 6 failed at ss_cold was wrong: that copy had been stopped while its transient operating point was still running. The loop and rin benches now run at code 4 (1 p.e.), where the comparator is idle and off its decision point, and start from nodesets at the channel's working point at tt (`benches/nodeset.spice`, written by `make nodeset`, 94 named nets, with those above 0.6 V given from vdd). The first iterations still turn NaN, and gmin stepping then solves. On copies of the loop deck from both extractions at hand (the 6b8ca90 run and an earlier one), all ten corner runs solved every analysis in 10 to 49 s, against 22 to 45 s where code 0 solved at all, and the margins moved by at most 1.6 deg, most likely because the threshold current lifts the comparator input, by 17 mV at ff_cold (60.10, 48.06 and 61.63 deg at tt against 59.75, 48.00 and 61.59; the regulation loop's margin at ff_hot 55.73 against 57.33 deg, and the one without a detector there 45.55 against 45.29 deg). Where the NaN first arises was not traced.
 
+**Loop bench without an operating point at ss_cold on another machine.** The CI run of 9ec41f8 on the project's CI machine failed: the loop bench found no operating point at ss_cold, so the rows phase_margin, phase_margin_no_detector and base_cascode_margin had no value there. The same commit had passed on a clean clone here. The tt nodesets left the solver a threshold voltage away at ss, -40 C (the common-gate gate at 0.51 V against 0.715 V), the first Newton run failed at both ss corners, and gmin stepping then found the point or not: over 21 copies of the ss_cold deck with the temperature moved by 0.05 C steps from -40.5 to -39.5 C, 2 failed every method, and a second extraction of the same layout, whose parasitic nodes came out in another order, failed at -40 C itself. More Newton iterations (`itl1`, `itl2`), a gmin of 1e-11, a gmin step factor of 3, a 1e10 or 1e12 Ohm shunt at every node and 100 source steps did not help; 100 spice3 gmin steps passed, but mostly through source stepping and the transient operating point. A temperature sweep of the solved point from -40.4 to -39.9 C moved the point smoothly, so the start, not the point, was at fault. The nodesets now hold one working point for each process, ss, tt and ff, picked by the kit's corner parameter, with every node given from the rail that it follows at tt. The loop and rin benches then solved directly, with no gmin stepping, at all five corners and all seven crossings, with the same figures as before, and in 28 of 28 temperature-shifted copies of the ss_cold and ss_hot decks.
+
 **Whole run over its time aim.** The clean-clone CI run of the README's results took 68 minutes, most of it in the DAC bench's 35 runs, the retrigger bench's five and the threshold bench's 35. A profile of the DAC run at tt (`rusage`) spent 95 of its 171 s factoring the matrix of the extracted front end and 65 s loading it, over 5448 accepted and 1704 rejected time points. The KLU solver (`.option klu`) took the factoring to 19 s and the run to 77 s. Copies of every corner's run folder of the CI run of 6b8ca90, run with KLU six to eight at once on eight cores, took 81 s for the channel bench (227 s on average in that run), 312 to 403 s for the retrigger bench (973 s), 21 to 27 s for the threshold bench (88 s), 120 to 128 s for the hysteresis bench (381 s), 208 s for the step bench (701 s) and 141 s for the co-simulation (357 s). Every printed figure agreed within 0.1%, except the DAC's linearity (DNL 0.0063 against 0.0057 LSB and INL 0.0852 against 0.0853 LSB at tt, INL 0.186 against 0.192 LSB at ss_cold). The transient benches now use KLU. The noise bench keeps the default solver, because ngspice 45 refuses `.noise` with KLU, and so do the short AC and operating-point benches.
 
 **Benches bounded by their maximum step.** The channel, hysteresis and threshold benches spent most of their time points on their 2 ns maximum step (14,800 of 15,889 points in the channel bench at tt), not on their edges. The channel bench now takes at most 5 ns and the DAC code walk 5 ns. In `signoff sim signoff/readout.toml channel dac --corner tt --samples 0`, against the whole run before the change, the channel bench took 7169 points and 202 s with no error, and the DAC bench gave a step of 0.24968 against 0.24966 p.e. and a DNL of 0.0076 against 0.0055 LSB. The hysteresis and threshold benches keep 2 ns, because a longer step stopped them where the comparator trips: the hysteresis bench with 5 ns at tt at 5.83 us, and with gear of at most second order at ss_hot at 3.76 us (and where it ran through, at tt, its least release share moved from 30.02 to 30.93%); the threshold bench with 10 ns in mismatch samples 6 and 21 of a CI run on a clean clone, 'timestep too small' at vref.
