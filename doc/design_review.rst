@@ -64,7 +64,7 @@ First review
      - Without hysteresis, noise on the pulse tail retriggers the comparator.
      - serious
      - About 2 uA of hysteresis switched in while the output is high.
-     - Retrigger bench at codes 9, 10 and 12, rows retrigger_half_pe, false_fires_half_pe and retrigger_one_pe.
+     - Retrigger bench at codes 1, 2 and 4 with input noise sized from each corner's .noise integral, rows retrigger_half_pe, false_fires_half_pe and retrigger_one_pe. retrigger_half_pe is missed (2 extra pulses at tt and the ff corners) and listed in signoff/pending.
    * - R10
      - The loop copies the regulator noise onto the input, so the SNR is 4.1 to 4.3, not 8.
      - serious

@@ -33,6 +33,8 @@ Holding 0.6 V would need about 80 pF on the input, which costs area, noise and t
 
 **Retriggering at 0.5 p.e. at the fast corners.** With 2 uA of hysteresis the retrigger bench saw one extra output pulse over five single-cell events at ff_cold and at ff_hot, where the node noise is highest. The hysteresis resistor was shortened from 250 to 156 kOhm, for about 3.5 uA, and the extra pulses are gone at both corners.
 
+**Retriggering at 0.5 p.e. under the channel's own noise.** The retrigger bench drew its input noise from the input-referred density of the noise bench at 10 MHz at the typical corner (68 pA/rtHz, held 2 ns: 1.08 uA rms). It now sizes the held source at each corner and code so that the noise it gives at the comparator input equals the .noise integral of the whole channel there, from 1 kHz to 1 GHz, in the same deck: a standard deviation of 1.08 to 1.47 uA at code 2 (ss_cold to ff_hot; 1.28 uA at tt). With it the row retrigger_half_pe, met before, misses: 2 extra pulses over five events at tt, ff_cold and ff_hot and 1 at ss_hot, the same in two runs on two extractions (`signoff sim signoff/readout.toml retrigger --samples 0`, 2026-12-25). The output pulses between events at code 2, 1 to 3 at three corners with the fixed density, are none at all five corners with the sized noise, over 1.25 us of idle time a corner: a small sample of a random count, whose rate is the subject of the dark-rate estimate. The circuit is unchanged; retrigger_half_pe stands in `signoff/pending` with its figures.
+
 ## Input stage
 
 **Sense line tapped at the common-gate source.** The regulator's sense rppd (XRSENSE) was redrawn in a copy of the layout with its `in` end strapped on Metal3 to the common-gate source bar, with the old tap removed and the `in` label left where the SiPM lands. DRC and LVS passed, and the rin bench was run on the rc extraction of both layouts with `signoff sim signoff/readout.toml rin --corner tt,ss_hot -j 2 --samples 0`.
