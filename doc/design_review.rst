@@ -59,12 +59,12 @@ First review
      - With no detector the loop crosses near 0.75 GHz with 18 to 47 degrees of margin.
      - serious
      - Regulator gain rolled off by the output capacitor and the Rz-Cc lead network.
-     - Loop bench, row phase_margin_no_detector (at least 45 degrees) at every corner. Missed at ff_cold (40 degrees) after four recorded attempts in doc/failures.md, and listed in signoff/pending. The controller has an enable bit, but no analog block powers down on it yet, which is listed there too.
+     - Loop bench, row phase_margin_no_detector (at least 45 degrees) at every corner, met (worst 45.13 degrees at ff_hot in the run of the README's results table). The crossing ff_hot_wcs reads 44.44 degrees in doc/crossings.md and is listed in signoff/pending. The controller has an enable bit, but no analog block powers down on it yet, which is listed there too.
    * - R9
      - Without hysteresis, noise on the pulse tail retriggers the comparator.
      - serious
      - About 2 uA of hysteresis switched in while the output is high.
-     - Retrigger bench at codes 1, 2 and 4 with input noise sized from each corner's .noise integral, rows retrigger_half_pe, false_fires_half_pe and retrigger_one_pe. retrigger_half_pe is missed (2 extra pulses at tt and the ff corners) and listed in signoff/pending.
+     - Retrigger bench at codes 1, 2 and 4 with input noise sized from each corner's .noise integral, rows retrigger_half_pe, false_fires_half_pe and retrigger_one_pe. retrigger_half_pe is missed (2 extra pulses at tt and the ff corners in the run of the README's results table) and listed in signoff/pending.
    * - R10
      - The loop copies the regulator noise onto the input, so the SNR is 4.1 to 4.3, not 8.
      - serious

@@ -26,12 +26,12 @@ gon_sipm_readout is one channel of silicon-photomultiplier timing readout for a 
 
 The tables below are the whole sign-off runs, one for each configuration in `signoff/`, at the five corners of the specification (tt; ss at 1.08 V and -40 or 85 C; ff at 1.32 V and -40 or 85 C) and over 30 fixed-seed mismatch samples at tt where a row asks for them. The input stage and the gain mirror are drawn, and every bench simulates them from their extraction with wiring resistance and capacitance. The bias, regulator, DAC and comparator are still schematics with estimated wire loads, so a channel figure says "on the schematic" until every block is drawn. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
-The three runs below were made by `.ci/run` on a clean clone of commit 98ea382 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and false_fires_half_pe) listed in `signoff/pending`. The whole CI run took 37 minutes on 8 cores with nothing else running, of which the channel's benches took 33 minutes; the run of e4ef5ef before it, with the same benches, took 28 and 24 minutes, and each of the longer benches took a quarter to a half longer in the later run (processor time 252 against 184 minutes in all). Summed over their runs, the run folders read dac 3932 s (35 runs), retrigger 3088 s (5), model 1987 s (5), threshold 1201 s (35), hysteresis 994 s (5), channel 655 s (5), pulse 630 s (5), noise 461 s (5), scintillation 361 s (5), step 310 s (1), cosim 240 s (1), overload 219 s (5) and every other bench under 200 s. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point of each process (ss, tt, ff), after the loop bench had found no operating point at some corners on some extractions (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
+The three runs below were made by `.ci/run` on a clean clone of commit bfae744 with an empty HOME, which passed: the input stage and the gain mirror PASS, and the channel OPEN, with its two unmet rows (overload_input and retrigger_half_pe) listed in `signoff/pending`. The whole CI run took 33 minutes on 8 cores with nothing else running. Summed over their runs, the run folders read dac 4047 s (35 runs), retrigger 2521 s (5), model 1645 s (5), threshold 1250 s (35), hysteresis 742 s (5), channel 568 s (5), pulse 526 s (5), noise 382 s (5), scintillation 311 s (5), step 271 s (1), overload 208 s (5) and every other bench under 200 s. The retrigger bench sizes its input noise at each corner and code from the .noise integral of the whole channel in the same deck. The transient benches use the KLU solver, which factors the extracted front end's matrix about five times faster than the default solver (the CI run of 1cb5f50, without it, took 68 minutes), and the benches that see the comparator switch run at a charge tolerance of 1 fC, which ended the simulator stops of earlier runs. The loop and rin benches run at code 4 and start from nodesets at the channel's working point of each process (ss, tt, ff), after the loop bench had found no operating point at some corners on some extractions (doc/failures.md, Benches). The datasheet, `doc/datasheet.md`, is generated from these runs and the model by `make datasheet`.
 
 The channel, `signoff/readout.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/readout -->
-Run: `signoff run signoff/readout.toml`, 2026-12-25 10:04 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/readout.toml`, 2026-12-25 13:00 UTC, verdict OPEN. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ Run: `signoff run signoff/readout.toml`, 2026-12-25 10:04 UTC, verdict OPEN. Wor
 | Single-photoelectron peak over rms noise at the comparator input, estimate from .noise | at least 4 | 3.3819 |  | ff_hot | 3.3819 | 5.6304 | missed on the schematic (stretch) |
 | Threshold offset before trim, sigma over mismatch samples | at most 0.5 | 0.3003 | p.e. | tt, sigma of 30 samples | 0.3003 | 0.3003 | met on the schematic |
 | Threshold DAC step, 0.25 p.e. within 5% | at least 0.2375, at most 0.2625 | 0.24995 | p.e. | tt | 0.24995 | 0.24995 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.030387 | LSB | ss_cold | 0.0043592 | 0.030387 | met on the schematic |
-| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.17413 | LSB | tt sample 15 | 0.015432 | 0.17413 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code | at most 0.5 | 0.030373 | LSB | ss_cold | 0.0042175 | 0.030373 | met on the schematic |
+| Threshold DAC differential nonlinearity, worst code, every mismatch sample | at most 0.5 | 0.17412 | LSB | tt sample 15 | 0.01549 | 0.17412 | met on the schematic |
 | Channel and bias power, idle, from a transient | at most 3 | 1.9792 | mW | tt | 1.9792 | 1.9792 | met on the schematic |
 | Model against transistors, single-photoelectron peak at the comparator input | at most 10 | 4.3891 | % | ff_cold | 0.27053 | 4.3891 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -57,7 +57,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-25 10:04 UTC, verdict OPEN. Wor
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0981 | ns | tt | 0.0981 | 0.0981 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Threshold offset at code 4 (1 p.e.) without mismatch, every corner (baseline ratio error) | at least -0.5, at most 0.5 | 0.10651 | p.e. | ss_hot | 0.0085303 | 0.10651 | met on the schematic |
-| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.129 | deg | ff_hot | 45.129 | 51.236 | met on the schematic |
+| Regulation-loop phase margin with 1 pF of pad in place of the detector | at least 45 | 45.129 | deg | ff_hot | 45.129 | 51.235 | met on the schematic |
 | Threshold DAC step from the cell amplitudes that fire codes 4 and 8, transient | at least 0.2375, at most 0.2625 | 0.25195 | p.e. | tt | 0.25195 | 0.25195 | met on the schematic |
 | Phase margin of the DAC's voltage-to-current loop with its full gate load | at least 50 | 54.202 | deg | ff_cold | 54.202 | 67.356 | met on the schematic |
 | Highest input voltage during a 3000-cell event | at most 0.6 | 1.0945 | V | ss_cold | 1.0622 | 1.0945 | missed on the schematic |
@@ -67,19 +67,19 @@ Run: `signoff run signoff/readout.toml`, 2026-12-25 10:04 UTC, verdict OPEN. Wor
 | Rising output edges of a 300-cell scintillation event (0.5 ns rise, 40 ns decay), code 2 (0.5 p.e.) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Rising output edges of a 3000-cell scintillation event (0.5 ns rise, 40 ns decay), code 2 (0.5 p.e.) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Scintillation events after which the output is still high at the end of its window (1 us after the 300-cell event, 1.27 us after the 3000-cell one), code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Extra output pulses over five single-cell events with input noise, code 2 (0.5 p.e.) | at most 0 | 2 |  | tt | 0 | 2 | missed on the schematic |
 | Single-cell events missed with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 | 3 |  | ff_cold | 0 | 3 | missed on the schematic |
+| Output pulses between events with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Single-cell events after which the output is still high 150 ns on, with input noise, code 2 (0.5 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Single-cell events after which the output is still high 150 ns on, with input noise, code 4 (1 p.e.) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Single-cell events after which the output is still high 150 ns on, with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic (stretch) |
+| Single-cell events after which the output is still high 150 ns on, with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 1 |  | ss_cold | 0 | 1 | missed on the schematic (stretch) |
 | Extra output pulses over five single-cell events with input noise, code 4 (1 p.e., where about half the events fire) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 9 |  | ff_cold | 3 | 9 | missed on the schematic (stretch) |
+| Extra output pulses over five single-cell events with input noise, code 1 (0.25 p.e.), printed only because noise alone crosses 0.25 p.e. | at most 0 | 9 |  | ff_cold | 1 | 9 | missed on the schematic (stretch) |
 | Comparator release point as a share of its trip point, lowest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at least 25 | 29.253 | % | ff_cold | 29.253 | 30.5 | met on the schematic |
 | Comparator release point as a share of its trip point, highest over codes 1, 2, 4, 12 and 32 and code 16 at trim -16, 0 and 15 | at most 80 | 61.663 | % | ff_hot | 55.586 | 61.663 | met on the schematic |
 | Threshold shift at trim 15, at least three times the threshold offset sigma before trim (0.300 p.e. at tt over 30 samples) | at least 0.9 | 0.94112 | p.e. | tt | 0.94112 | 0.94112 | met on the schematic |
 | Threshold shift at trim -16, at least three times the threshold offset sigma before trim (0.300 p.e. at tt over 30 samples) | at least 0.9 | 0.96321 | p.e. | tt | 0.96321 | 0.96321 | met on the schematic |
-| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 55.999 | deg | ff_hot | 55.999 | 65.199 | met on the schematic |
+| Phase margin of the baseline-sink cascode amplifier loop | at least 50 | 55.999 | deg | ff_hot | 55.999 | 65.198 | met on the schematic |
 | Hits counted by the controller against the pulses above the threshold that it set, whole channel through d_cosim, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least Vds - Vdsat over the devices whose saturation the design relies on (sinks, common gate, mirror, regulator output branch, DAC sources, overflow comparator and floor amplifier), idle channel | at least 20 | 33.976 | mV | ff_hot | 33.976 | 51.412 | met on the schematic |
 <!-- end of results -->
@@ -87,7 +87,7 @@ Run: `signoff run signoff/readout.toml`, 2026-12-25 10:04 UTC, verdict OPEN. Wor
 The drawn input stage alone, `signoff/input_stage.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/input_stage -->
-Run: `signoff run signoff/input_stage.toml`, 2026-12-25 10:04 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/input_stage.toml`, 2026-12-25 13:00 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ Run: `signoff run signoff/input_stage.toml`, 2026-12-25 10:04 UTC, verdict PASS.
 The drawn gain mirror alone, `signoff/gain_mirror.toml`:
 
 <!-- results: made by tools/results_table.py from build/signoff/gain_mirror -->
-Run: `signoff run signoff/gain_mirror.toml`, 2026-12-25 10:04 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
+Run: `signoff run signoff/gain_mirror.toml`, 2026-12-25 13:00 UTC, verdict PASS. Worst is the worst corner or sample, Where names it, and the status says whether the figure comes from the schematic or the extracted layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
