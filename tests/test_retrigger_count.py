@@ -109,7 +109,7 @@ def test_noise_sized_from_the_noise_integral():
     figures = counts(each_event_once())
     # thermal noise current of 1 kOhm over 1 kHz to 1 GHz at 27 C
     irms_na = math.sqrt(4 * 1.380649e-23 * 300.15 / 1e3 * (1e9 - 1e3)) * 1e9
+    sigma_na = irms_na / math.sqrt(held_source_power())
     for code in CODES:
         assert abs(figures[f"noise_irms_na_c{code}"] / irms_na - 1) < 0.01
-        sigma_na = irms_na / math.sqrt(held_source_power())
         assert abs(figures[f"noise_sigma_na_c{code}"] / sigma_na - 1) < 0.02
